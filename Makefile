@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# Makefile  build, benches and sign-off of the gaucorr channel
+# ----------------------------------------------------------------------
+CONFIG   := signoff/gaucorr.toml
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+PYTHON   ?= python3
+COSIM    := build/cosim/gaucorr_sequencer_cosim.vvp
+BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
+
+.PHONY: all check test signoff decode budget pending $(BENCHES) sweeps
+
+all: $(COSIM)
+
+# ----------------------------------------------------------------------
+# logic for co-simulation
+# ----------------------------------------------------------------------
+$(COSIM): rtl/gaucorr_sequencer.sv benches/cosim/gaucorr_sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------
+# tests and sign-off
+# ----------------------------------------------------------------------
+check: all test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "open items (signoff/pending):"
+	@sed -e 's/^/  /' signoff/pending
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+budget:
+	$(PYTHON) -m gaucorr.budget
+
+# ----------------------------------------------------------------------
+# one bench at one corner
+# ----------------------------------------------------------------------
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+decode: all
+	signoff sim $(CONFIG) frames --corner $(CORNER)
+	$(PYTHON) -m gaucorr.frames build/signoff/gaucorr/spec/frames/$(CORNER)

@@ -1,0 +1,155 @@
+.. ---------------------------------------------------------------------
+.. design_review.rst  review findings of the channel plan
+.. ---------------------------------------------------------------------
+
+===========================================
+gaucorr design review: findings and closure
+===========================================
+
+1 Scope
+=======
+
+The channel plan was reviewed against its requirements before design
+work, and a second reading of the plan added two more cases (R1 and R2
+below). Each finding names a concrete failing case. The table below
+gives each finding with its severity, the fix now in the design and the
+bench or run that covers it. A finding whose test is not built yet
+says so, and its part stands in signoff/pending. No limit was eased by
+any fix.
+
+2 Findings
+==========
+
+The findings of the first review are numbered 1 to 11, those of the
+second reading R1 and R2, and those met during the first design cut D1
+to D3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Integration of 1.25 us put 1,000 fC on Cf at chip 0 and drove each
+       output 0.625 V from vcm, out of the second stage's range at 1.62 V.
+     - high
+     - 16 MHz clock, 32 ticks a chip, integration of exactly 1.000 us.
+       Sign scrambling (R1) now caps the chip charge at ten cells.
+     - frames at tt, slow_cold and fast_hot with the full-scale and
+       unequal frames; ota_gain at slow_cold and fast_hot, run outside
+       CI (Section 3).
+   * - 2
+     - A drawn core judged only in a models configuration is never
+       checked as drawn.
+     - high
+     - Each drawn block gets an analog configuration of its own.
+     - Not built yet: no layout exists. The drawn core and its
+       configurations stand in signoff/pending.
+   * - 3
+     - A bare transmission gate as the reset path leaves 31 to 46
+       degrees in the reset phase.
+     - high
+     - Reset path of res_high_po (69.6 kOhm at tt) in series with the
+       gate, which sits on the summing-node side so R Cf does not move
+       with the output.
+     - ctia_stb in both phases at every corner with the real cells,
+       detectors, gates and resistor; the worse phase is the figure.
+   * - 4
+     - A PMOS LVT input pair leaves 0.08 to 0.15 V across its tail at
+       slow_cold.
+     - high
+     - NMOS LVT input pair, tail on ground, PMOS loads and LVT PMOS
+       second stage, vcm at 0.52 VDD.
+     - psrr with 20 seeds at every corner; OTA operating points at
+       slow_cold in Section 3.
+   * - 5
+     - With the reset switch closed, a rail state with the input pair
+       off can hold itself after power-up.
+     - high
+     - CMFB sinks on the first-stage outputs able to pull them low with
+       the pair off, loads above half the tail, ctia_rst high while the
+       sequencer is in reset.
+     - startup: 1 us and 20 us ramps, outputs starting at either rail,
+       iref 5 us late; the worst settle time is the figure.
+   * - 6
+     - DDA pairs saturate at full swing and the common-mode loop loses
+       its gain.
+     - high
+     - 1/5 attenuators towards a vcm copy ahead of degenerated sense
+       pairs, linear over out - vcm of +/-0.6 V.
+     - cmfb_stb at vcm and at +/-0.5 V a side, the worse of the two.
+   * - 7
+     - Clamp-and-hold CDS left a lag-one memory of 0.15 to 0.2%.
+     - medium
+     - Separate C_R and C_S per side.
+     - crosstalk from the one-hot frames at every corner.
+   * - 8
+     - One-hot frames on cells 0 and 1 cannot see a lag-one memory.
+     - medium
+     - Hot cells 2, 10 and 15.
+     - tests/test_frames.py: a planted 1% lag-one memory shows as
+       crosstalk above 0.5% for hot cell 2, and stays hidden for
+       cells 0 and 1.
+   * - 9
+     - The SNR budget ignored the CDS window and the sampled kT/C.
+     - medium
+     - Full scale over the 812.5 ns window and total noise after CDS.
+     - tests/test_noise.py checks the SNR computation on known values.
+       The model row that uses it is not built yet.
+   * - 10
+     - The frames record stopped before the last read, and a reversed
+       code bus would still decode plausible values.
+     - medium
+     - The transient runs 2 us past the last read, the decoder refuses
+       a short record, and bit j of the code bus is cell j by name.
+     - tests/test_frames.py: truncated record and missing frame are
+       refused, a reversed code order and a swapped polarity fail the
+       limit or are refused.
+   * - 11
+     - .noise and the integrating-phase AC runs have no operating point.
+     - low
+     - A noiseless 100 MOhm DC path across each Cf in the bench only;
+       its pole near 1 kHz is where the CDS weight is below 1e-4. The
+       plan's 1 GOhm let gate and junction leakage move the summing
+       nodes up to 160 mV at 85 C.
+     - noise and psrr write the summing-node voltages, and their
+       measurements fail when either is more than 50 mV off vcm.
+   * - R1
+     - With every cell at 50 nA, chip 0 plus the reset pedestal moves
+       each output 0.54 to 0.64 V at 1.62 V and low Cf, beyond the
+       +/-0.5 V gain range.
+     - high
+     - Bent-function sign scrambling of the Walsh codes
+       (f = j0 j1 xor j2 j3), so at most ten cells push one way in any
+       chip: 0.31 V a side at 1.6 pF, 0.39 V with low Cf and pedestal.
+     - tests/test_frames.py checks the ten-cell cap and the code words;
+       frames at slow_cold decodes the full-scale and unequal frames.
+   * - R2
+     - The three drawn leaves are never assembled, so their wiring is
+       neither checked nor extracted.
+     - high
+     - The drawn core will be placed and routed as one gaucorr_ctia
+       layout, with DRC, LVS and extraction on the whole.
+     - Not built yet: listed in signoff/pending with the layout.
+   * - D1
+     - The cell switch at L 0.15 reads 38 to 411 kOhm at slow_cold and
+       vcm + 50 mV, because the halo raises its threshold.
+     - high
+     - nfet_01v8_lvt W 4, L 0.35: 13.3 kOhm.
+     - cell_ron, run outside CI (Section 3).
+   * - D2
+     - C_R and C_S track a ramping output, and an LVT gate near threshold
+       at slow_cold bends the held level by about 1% of full scale.
+     - high
+     - Native nfet_03v3_nvt (L 0.8) with a PMOS LVT in the sample gates.
+     - frames at slow_cold; cds_switch, run outside CI.
+   * - D3
+     - Sample-gate injection with inv_2 drivers reads 0.20 to 0.35% of
+       full scale, over its 0.15% allocation.
+     - medium
+     - inv_8 drivers on shr and shs, so the half-width dummies cancel.
+     - frames at every corner; cds_switch, run outside CI.

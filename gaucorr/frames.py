@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------
+# frames.py  frame plan, decoder and figures of the frames bench
+# ----------------------------------------------------------------------
+"""Decodes the held CDS levels of the frames bench. The value of chip k is
+V_k = (vs_p - vs_n) - (vr_p - vr_n), read 30 ticks after ctia_rst opens,
+and cell j decodes as D_j = (1/16) sum_k M[j, k] V_k."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import codes, waves
+
+TICK = 62.5e-9
+CHIP_TICKS = 32
+READ_TICK = 30
+FULL_SCALE = 50e-9
+FIRST_CHIP = 4.0e-6          # ctia_rst opens for chip 0 of the first frame
+
+# frame plan
+UNEQUAL = [FULL_SCALE * (1 + (7 * cell + 3) % 16) / 16 for cell in range(codes.CELLS)]
+HOT_CELLS = (2, 10, 15)
+FRAMES = ("settle", "dark", "full", "unequal", *(f"hot{cell}" for cell in HOT_CELLS))
+
+GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
+HELD = ("vr_p", "vr_n", "vs_p", "vs_n")
+
+
+class FrameError(ValueError):
+    pass
+
+
+def currents(frame):
+    """Detector currents of one frame of the plan, in A."""
+    if frame == "dark":
+        return np.zeros(codes.CELLS)
+    if frame in ("settle", "full"):
+        return np.full(codes.CELLS, FULL_SCALE)
+    if frame == "unequal":
+        return np.array(UNEQUAL)
+    if frame.startswith("hot") and int(frame[3:]) in range(codes.CELLS):
+        lit = np.zeros(codes.CELLS)
+        lit[int(frame[3:])] = FULL_SCALE
+        return lit
+    raise FrameError(f"no frame {frame!r} in the plan")
+
+
+def decode(chip_values, code_matrix=None):
+    """Decoded cell values from the sixteen CDS values of one frame."""
+    chip_values = np.asarray(chip_values, dtype=float)
+    if chip_values.shape != (codes.CHIPS,):
+        raise FrameError(f"a frame has {codes.CHIPS} chips, not {chip_values.size}")
+    code_matrix = codes.matrix() if code_matrix is None else code_matrix
+    return code_matrix @ chip_values / codes.CHIPS
+
+
+# ----------------------------------------------------------------------
+# figures from decoded frames
+# ----------------------------------------------------------------------
+def figures(decoded):
+    """decoded maps frame name to its sixteen decoded values (V)."""
+    missing = [frame for frame in FRAMES[1:] if frame not in decoded]
+    if missing:
+        raise FrameError(f"frames missing: {', '.join(missing)}")
+
+    dark = np.asarray(decoded["dark"])
+    gain = np.mean(np.asarray(decoded["full"]) - dark) / FULL_SCALE
+    if not gain > 0:
+        raise FrameError(f"full-scale frame decodes to gain {gain:.4g} V/A, not positive")
+
+    def estimate(frame):
+        return (np.asarray(decoded[frame]) - dark) / gain
+
+    error = np.abs(estimate("unequal") - currents("unequal")) / FULL_SCALE
+    crosstalk = [np.delete(np.abs(estimate(f"hot{cell}")), cell).max() / FULL_SCALE for cell in HOT_CELLS]
+    return {
+        "estimate": estimate("unequal"),
+        "decode_error_pct": 100 * error.max(),
+        "worst_cell": int(error.argmax()),
+        "crosstalk_pct": 100 * max(crosstalk),
+        "dark_offset_pct": 100 * np.abs(dark).max() / gain / FULL_SCALE,
+        "gain": gain,
+    }
+
+
+# ----------------------------------------------------------------------
+# reading the bench record
+# ----------------------------------------------------------------------
+def chip_starts(time, reset_gate, vdd):
+    """Times at which ctia_rst opens, checked for the 2 us chip period."""
+    starts = waves.crossings(time, reset_gate, vdd / 2, rising=False)
+    period = np.diff(starts)
+    if np.any(np.abs(period - CHIP_TICKS * TICK) > 2e-9):
+        raise FrameError(f"chip period off: {period.min() * 1e9:.2f} to {period.max() * 1e9:.2f} ns")
+    return starts
+
+
+def frame_values(record):
+    """Decoded values of each frame in the plan, from the bench record."""
+    time = waves.scale(record)
+    vdd = float(np.median(record["v(vdd)"]))
+    starts = chip_starts(time, record["v(xdut.rst_t)"], vdd)
+    needed = len(FRAMES) * codes.CHIPS
+    if len(starts) < needed:
+        raise FrameError(f"record holds {len(starts)} chips, the plan needs {needed}")
+
+    if abs(starts[0] - FIRST_CHIP) > TICK:
+        raise FrameError(f"first chip opens at {starts[0] * 1e6:.4f} us, the stimulus expects {FIRST_CHIP * 1e6:g} us")
+    reads = starts[:needed] + READ_TICK * TICK
+    if reads[-1] > time[-1]:
+        raise FrameError(f"record ends at {time[-1] * 1e6:.3f} us, before the last read at {reads[-1] * 1e6:.3f} us")
+
+    def at(name):
+        return np.interp(reads, time, record[name])
+
+    value = at("v(vs_p)") - at("v(vs_n)") - (at("v(vr_p)") - at("v(vr_n)"))
+    first = at("v(frame_start)") > vdd / 2
+    expected = np.arange(needed) % codes.CHIPS == 0
+    if np.any(first != expected):
+        raise FrameError("frame_start is out of step with the chips of the record")
+
+    return {frame: decode(value[n * codes.CHIPS:(n + 1) * codes.CHIPS]) for n, frame in enumerate(FRAMES)}
+
+
+def intervals(time, state):
+    """(start, end) of each run where state is true."""
+    change = np.diff(state.astype(int))
+    starts = list(time[1:][change > 0])
+    ends = list(time[1:][change < 0])
+    if state[0]:
+        starts.insert(0, time[0])
+    if state[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def phase_gap(record):
+    """Least gap in ns between the on-intervals of reset, shr and shs at the
+    switch gates, negative where two overlap. A pair counts as on where its
+    NMOS gate is above 10% of VDD or its PMOS gate below 90%."""
+    time = waves.scale(record)
+    vdd = float(np.median(record["v(vdd)"]))
+    runs = []
+    for phase in ("rst", "shr", "shs"):
+        state = (record[f"v(xdut.{phase}_t)"] > 0.1 * vdd) | (record[f"v(xdut.{phase}_b)"] < 0.9 * vdd)
+        runs += intervals(time, state)
+    runs.sort()
+    if len(runs) < 3:
+        raise FrameError("fewer than three phase pulses in the record")
+
+    latest_end, gaps = runs[0][1], []
+    for start, end in runs[1:]:
+        gaps.append(start - latest_end)
+        latest_end = max(latest_end, end)
+    return min(gaps) * 1e9
+
+
+def main(arguments):
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
+    needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), *(f"v(xdut.{gate})" for gate in GATES)]
+    record = waves.read(os.path.join(folder, "frames.dat"), needed)
+    decoded = frame_values(record)
+    results = figures(decoded)
+    results["phase_gap_ns"] = phase_gap(record)
+
+    estimate = results.pop("estimate")
+    print(f"* gain {results.pop('gain') * 1e-6:.4f} mV per nA, worst cell {results.pop('worst_cell')}")
+    for cell in range(codes.CELLS):
+        print(f"* cell {cell:2d}  true {UNEQUAL[cell] * 1e9:6.2f} nA  decoded {estimate[cell] * 1e9:7.3f} nA")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (waves.RecordError, FrameError) as error:
+        print(f"frames: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,161 @@
+* ------------------------------------------------------------------
+* gaucorr_cds.spice  CTIA feedback, reset path and CDS samples
+* ------------------------------------------------------------------
+
+.subckt gaucorr_cds sum_p sum_n ctia_p ctia_n ctia_rst ctia_rst_b
++ shr shr_b shs shs_b vr_p vr_n vs_p vs_n vdd vss
+
+* ------------------------------------------------------------------
+* Integration capacitors
+* ------------------------------------------------------------------
+
+* 16 units of 100 fF a side (1.60 pF, 1.39 to 1.83 pF over the cap
+* corners). The top plate (c0) sits on the summing node, so the met3
+* bottom plate and its substrate capacitance load the output instead.
+
+* Cf, positive side
+xcf_p00      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p01      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p02      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p03      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p04      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p05      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p06      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p07      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p08      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p09      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p10      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p11      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p12      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p13      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p14      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_p15      sum_p      ctia_p     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* Cf, negative side
+xcf_n00      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n01      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n02      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n03      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n04      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n05      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n06      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n07      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n08      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n09      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n10      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n11      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n12      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n13      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n14      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcf_n15      sum_n      ctia_n     sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* ------------------------------------------------------------------
+* Reset path
+* ------------------------------------------------------------------
+
+* The gate sits on the summing-node side, which stays at vcm in every
+* phase, so its resistance and R Cf do not move with the output level.
+
+xr_rst_p     ctia_p     rst_mid_p   vss        sky130_fd_pr__res_high_po_0p35  l=69  ; 69.6 k at tt, R Cf 89 ns (fast_hot) to 141 ns (slow_cold)
+xn_rst_p     rst_mid_p  ctia_rst    sum_p      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.35  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  ; 2.7 k at most from 0.3 V to 1.4 V
+xp_rst_p     rst_mid_p  ctia_rst_b  sum_p      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+xr_rst_n     ctia_n     rst_mid_n   vss        sky130_fd_pr__res_high_po_0p35  l=69
+xn_rst_n     rst_mid_n  ctia_rst    sum_n      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.35  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp_rst_n     rst_mid_n  ctia_rst_b  sum_n      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* ------------------------------------------------------------------
+* Sample gates
+* ------------------------------------------------------------------
+
+* C_R and C_S track a ramping output, so each held level lags by the
+* slope times Ron times 1 pF. An lvt NMOS sits near threshold at mid-rail
+* at slow_cold and bends that lag across the swing (about 1% of full
+* scale), so the NMOS is the native nfet_03v3_nvt. L 0.8 keeps it off,
+* under 1 pA at fast_hot with 0.5 V on a terminal.
+*
+* Half-width dummies on the held side take back the channel charge. They
+* need fast edges close together, so both drivers are inv_8.
+
+* C_R, reset level, positive side
+xn_shr_p     ctia_p     shr         vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58  ; Ron 1.2 to 2.4 k over vcm +- 0.45 V
+xp_shr_p     ctia_p     shr_b       vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  ; 1.2 x native width flattens Ron
+xnd_shr_p    vr_p       shr_b       vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08  ; dummy, half width
+xpd_shr_p    vr_p       shr         vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58  ; dummy, half width
+xcvr_p00     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p01     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p02     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p03     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p04     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p05     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p06     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p07     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p08     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_p09     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* C_S, signal level, positive side
+xn_shs_p     ctia_p     shs         vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+xp_shs_p     ctia_p     shs_b       vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnd_shs_p    vs_p       shs_b       vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+xpd_shs_p    vs_p       shs         vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xcvs_p00     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p01     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p02     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p03     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p04     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p05     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p06     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p07     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p08     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_p09     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* C_R, reset level, negative side
+xn_shr_n     ctia_n     shr         vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+xp_shr_n     ctia_n     shr_b       vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnd_shr_n    vr_n       shr_b       vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+xpd_shr_n    vr_n       shr         vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xcvr_n00     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n01     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n02     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n03     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n04     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n05     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n06     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n07     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n08     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvr_n09     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* C_S, signal level, negative side
+xn_shs_n     ctia_n     shs         vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+xp_shs_n     ctia_n     shs_b       vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnd_shs_n    vs_n       shs_b       vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+xpd_shs_n    vs_n       shs         vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xcvs_n00     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n01     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n02     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n03     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n04     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n05     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n06     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n07     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n08     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcvs_n09     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* ------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------
+
+cw_ctia_p    ctia_p     vss        30f    ; 150 um of met2 across the capacitor arrays
+cw_ctia_n    ctia_n     vss        30f
+cb_cf_p      ctia_p     vss        30f    ; Cf bottom plates, 16 x 1.9 fF of met3 to substrate
+cb_cf_n      ctia_n     vss        30f
+cw_sum_p     sum_p      vss        20f    ; Cf top plates to the reset gate
+cw_sum_n     sum_n      vss        20f
+cw_rst_p     rst_mid_p  vss        5f     ; resistor head to the reset gate
+cw_rst_n     rst_mid_n  vss        5f
+cw_vr_p      vr_p       vss        20f    ; gate to the C_R or C_S array and the block edge
+cw_vr_n      vr_n       vss        20f
+cw_vs_p      vs_p       vss        20f
+cw_vs_n      vs_n       vss        20f
+
+.ends gaucorr_cds

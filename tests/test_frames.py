@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------
+# test_frames.py  decoder and frames figures on known signals
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from conftest import GAIN, chip_values, record_from, write_record
+from gaucorr import codes, frames, waves
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def decoded_plan(values):
+    return {frame: frames.decode(values[n * 16:(n + 1) * 16]) for n, frame in enumerate(frames.FRAMES)}
+
+
+# ----------------------------------------------------------------------
+# decoding
+# ----------------------------------------------------------------------
+def test_codes_orthogonal_and_capped():
+    matrix = codes.matrix()
+    assert np.allclose(matrix @ matrix.T, 16 * np.eye(16))
+    assert codes.peak_cells() == 10
+    assert codes.peak_cells(codes.matrix(scrambled=False)) == 16
+
+
+def test_code_word_matches_matrix():
+    assert codes.code_word(0) == 0x8777
+    for chip in range(16):
+        word = codes.code_word(chip)
+        bits = np.array([(word >> cell) & 1 for cell in range(16)])
+        assert np.array_equal(2 * bits - 1, codes.matrix()[:, chip])
+
+
+def test_decode_recovers_unequal_currents():
+    values = chip_values(plan=["unequal"])
+    assert np.allclose(frames.decode(values) / GAIN, frames.UNEQUAL, rtol=0, atol=1e-15)
+
+
+def test_ideal_channel_has_no_error():
+    result = frames.figures(decoded_plan(chip_values(offset=np.linspace(-3e-3, 2e-3, 16))))
+    assert result["decode_error_pct"] < 1e-9
+    assert result["crosstalk_pct"] < 1e-9
+    assert result["gain"] == pytest.approx(GAIN / 16 * 16)
+
+
+def test_dark_offset_is_before_subtraction():
+    offset = np.zeros(16)
+    offset[0] = 16 * 0.01 * GAIN * frames.FULL_SCALE
+    result = frames.figures(decoded_plan(chip_values(offset=offset)))
+    assert result["dark_offset_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert result["decode_error_pct"] < 1e-9
+
+
+def test_swapped_code_polarity_is_refused():
+    values = chip_values(code_matrix=-codes.matrix())
+    with pytest.raises(frames.FrameError, match="not positive"):
+        frames.figures(decoded_plan(values))
+
+
+def test_one_cell_with_swapped_polarity_fails_the_limit():
+    matrix = codes.matrix()
+    matrix[5] *= -1
+    result = frames.figures(decoded_plan(chip_values(code_matrix=matrix)))
+    assert result["decode_error_pct"] > 2.0
+    assert result["worst_cell"] == 5
+
+
+def test_reversed_code_order_fails_the_limit():
+    reversed_bus = codes.matrix()[::-1]
+    result = frames.figures(decoded_plan(chip_values(code_matrix=reversed_bus)))
+    assert result["decode_error_pct"] > 2.0
+
+
+def test_gain_error_removed_by_normalisation():
+    result = frames.figures(decoded_plan(chip_values(gain=2 * GAIN)))
+    assert result["decode_error_pct"] < 1e-9
+    assert result["gain"] == pytest.approx(2 * GAIN)
+
+
+@pytest.mark.parametrize("cells", [(3, 12), (12, 3)])
+def test_worst_cell_picked_in_both_orders(cells):
+    decoded = decoded_plan(chip_values())
+    decoded["unequal"] = decoded["unequal"].copy()
+    decoded["unequal"][cells[0]] += 0.008 * GAIN * frames.FULL_SCALE
+    decoded["unequal"][cells[1]] -= 0.015 * GAIN * frames.FULL_SCALE
+    result = frames.figures(decoded)
+    assert result["decode_error_pct"] == pytest.approx(1.5, rel=1e-6)
+    assert result["worst_cell"] == cells[1]
+
+
+@pytest.mark.parametrize("order", [(2, 15), (15, 2)])
+def test_worst_crosstalk_picked_in_both_orders(order):
+    decoded = decoded_plan(chip_values())
+    for leak, hot in zip((0.002, 0.004), order):
+        decoded[f"hot{hot}"] = decoded[f"hot{hot}"].copy()
+        decoded[f"hot{hot}"][7] += leak * GAIN * frames.FULL_SCALE
+    assert frames.figures(decoded)["crosstalk_pct"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_lag_one_memory_shows_as_crosstalk_for_cell_2():
+    values = chip_values(memory=0.01)
+    decoded = decoded_plan(values)
+    leak = np.delete(np.abs(decoded["hot2"] - decoded["dark"]), 2).max() / (GAIN * frames.FULL_SCALE)
+    assert leak > 0.005
+    assert frames.figures(decoded)["crosstalk_pct"] > 0.5
+
+
+def test_lag_one_memory_hides_from_cells_0_and_1():
+    values = chip_values(plan=["dark", "dark", "hot0", "hot0", "hot1", "hot1"], memory=0.01)
+    dark = frames.decode(values[16:32])
+    for n, hot in ((3, 0), (5, 1)):
+        decoded = frames.decode(values[n * 16:(n + 1) * 16]) - dark
+        assert np.delete(np.abs(decoded), hot).max() < 1e-6 * GAIN * frames.FULL_SCALE
+
+
+# ----------------------------------------------------------------------
+# the bench record
+# ----------------------------------------------------------------------
+def test_record_decodes_to_plan(plan_record):
+    decoded = frames.frame_values(plan_record)
+    result = frames.figures(decoded)
+    assert result["decode_error_pct"] < 1e-6
+    assert np.allclose(decoded["full"] / GAIN, frames.FULL_SCALE)
+
+
+def test_truncated_record_is_refused():
+    values = chip_values()
+    record = record_from(values, end_ticks=-4)
+    with pytest.raises(frames.FrameError, match="before the last read"):
+        frames.frame_values(record)
+
+
+def test_record_out_of_step_with_stimulus_is_refused():
+    with pytest.raises(frames.FrameError, match="stimulus expects"):
+        frames.frame_values(record_from(chip_values(), late=2 * frames.CHIP_TICKS * frames.TICK))
+
+
+def test_stimulus_changes_currents_inside_reset():
+    from gaucorr import stimulus
+    for moment in stimulus.change_times():
+        tick = round((moment - frames.FIRST_CHIP) / frames.TICK) % frames.CHIP_TICKS
+        assert 17 < tick < 32 and tick + stimulus.RAMP / frames.TICK < 32
+
+
+def test_missing_frame_is_refused():
+    record = record_from(chip_values()[:-16])
+    with pytest.raises(frames.FrameError, match="needs"):
+        frames.frame_values(record)
+
+
+def test_frame_start_out_of_step_is_refused(plan_record):
+    plan_record["v(frame_start)"] = np.roll(plan_record["v(frame_start)"], 32 * 4 * 2)
+    with pytest.raises(frames.FrameError, match="out of step"):
+        frames.frame_values(plan_record)
+
+
+def test_phase_gap_of_plan_is_one_tick(plan_record):
+    assert frames.phase_gap(plan_record) == pytest.approx(62.5, abs=0.1)
+
+
+def test_overlap_gives_negative_gap(plan_record):
+    time = plan_record["time"]
+    late = np.roll(plan_record["v(xdut.rst_t)"], 8)
+    plan_record["v(xdut.rst_t)"] = np.where(time > 4e-6, late, plan_record["v(xdut.rst_t)"])
+    assert frames.phase_gap(plan_record) < 0
+
+
+def test_early_pmos_gate_narrows_gap(plan_record):
+    shifted = np.roll(plan_record["v(xdut.shr_b)"], -2)
+    plan_record["v(xdut.shr_b)"] = shifted
+    assert frames.phase_gap(plan_record) == pytest.approx(62.5 - 2 * frames.TICK / 4 * 1e9, abs=0.1)
+
+
+def test_record_file_round_trip(tmp_path, plan_record):
+    path = write_record(tmp_path / "frames.dat", plan_record)
+    record = waves.read(path, ["v(vs_p)"])
+    assert np.allclose(record["v(vs_p)"], plan_record["v(vs_p)"])
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(waves.RecordError, match="cannot read"):
+        waves.read(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("case", ["garbled_number.dat", "short_row.dat", "empty.dat"])
+def test_garbled_record_fails(case):
+    with pytest.raises(waves.RecordError):
+        waves.read(CASES / case)
+
+
+def test_missing_column_fails():
+    with pytest.raises(waves.RecordError, match="lacks v"):
+        waves.read(CASES / "missing_column.dat", ["v(vs_p)", "v(vs_n)"])
