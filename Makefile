@@ -7,8 +7,10 @@ JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 COSIM    := build/cosim/gaucorr_sequencer_cosim.vvp
 BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
+DESIGN   := ota_gain ota_loop cell_ron cds_switch bias_op bias_startup cosim_smoke
+CORNERS  := tt slow_cold fast_hot
 
-.PHONY: all check test signoff decode budget pending $(BENCHES) sweeps
+.PHONY: all check test signoff decode budget pending $(BENCHES) $(DESIGN) sweeps
 
 all: $(COSIM)
 
@@ -41,9 +43,17 @@ budget:
 # ----------------------------------------------------------------------
 # one bench at one corner
 # ----------------------------------------------------------------------
-$(BENCHES): all
+$(BENCHES) $(DESIGN): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 decode: all
 	signoff sim $(CONFIG) frames --corner $(CORNER)
 	$(PYTHON) -m gaucorr.frames build/signoff/gaucorr/spec/frames/$(CORNER)
+
+# ----------------------------------------------------------------------
+# design benches at every corner, outside CI
+# ----------------------------------------------------------------------
+sweeps: all
+	mkdir -p build
+	for bench in $(DESIGN); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done | tee build/sweeps.log

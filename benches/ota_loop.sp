@@ -11,10 +11,12 @@ gaucorr OTA gain-bandwidth and CTIA loop margin in both phases
 .param vdd = 1.8
 
 * ------------------------------------------------------------------
-* Output load of one side
+* Supply and the output load of one side
 * ------------------------------------------------------------------
 
-* C_S behind a transmission gate and 50 fF of wire; Cf is placed by
+vdd       vdd       0         {vdd}
+
+* C_S behind a transmission gate, with 50 fF of wire. Cf is placed by
 * each fixture because it closes the loop.
 .subckt output_load out vdd
 xgate_n   out       vdd       cs        0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +32,6 @@ cwire     out       0         50f                                  ; 300 um of m
 * The loop is closed at DC through 1 GOhm and opened above 1 Hz,
 * where 1 F capacitors drive the inputs. Cf returns to a replica summing
 * node, so the output sees Cf in series with the bus capacitance.
-vdd       vdd       0         {vdd}
 iref_g    vdd       iref_g    10u
 rref_g    vdd       iref_g    10meg
 xbias_g   iref_g    vcm_g     vbn_g     vbp_g     vdd  0  gaucorr_bias
@@ -133,7 +134,7 @@ echo "op_ok = $&op_ok"
 * Open-loop gain and the two loop gains, Tian's two runs
 * ------------------------------------------------------------------
 
-ac dec 40 10 1g
+ac dec 40 1m 1g
 let a_ol = (v(out_pg) - v(out_ng)) / (v(in_pg) - v(in_ng))
 let vi1 = (v(out_pi) - v(out_ni)) / 2
 let ii1 = (i(vinj_pi) - i(vinj_ni)) / 2
@@ -147,7 +148,7 @@ alter iinj_pi acmag=1
 alter iinj_ni acmag=-1
 alter iinj_pr acmag=1
 alter iinj_nr acmag=-1
-ac dec 40 10 1g
+ac dec 40 1m 1g
 let vi2 = (v(out_pi) - v(out_ni)) / 2
 let ii2 = (i(vinj_pi) - i(vinj_ni)) / 2
 let vr2 = (v(out_pr) - v(out_nr)) / 2
@@ -164,16 +165,18 @@ let tr_deg = 180 / pi * cph(tr)
 * Figures
 * ------------------------------------------------------------------
 
-* GBW is taken from the gain at 100 kHz, on the single-pole slope.
+* Both loop gains are positive and real at 1 mHz, so each margin is
+* 180 degrees plus the continuous phase at unity gain. GBW is taken
+* from the open-loop gain at 100 kHz, on the single-pole slope.
 meas ac a_100k find a_db at=100k
-meas ac ugf_ota when a_db=0 fall=1
 meas ac fc_int when ti_db=0 fall=1
 meas ac fc_rst when tr_db=0 fall=1
 meas ac phase_int find ti_deg at=fc_int
 meas ac phase_rst find tr_deg at=fc_rst
 let gbw_mhz = 0.1 * 10^(a_100k / 20)
-let ugf_ota_mhz = ugf_ota / 1e6
-let dc_gain_db = a_db[0]
+let gain_dc_db = a_db[0]
+let phase_dc_int_deg = ti_deg[0]
+let phase_dc_rst_deg = tr_deg[0]
 let crossover_int_mhz = fc_int / 1e6
 let crossover_rst_mhz = fc_rst / 1e6
 let phase_margin_int_deg = 180 + phase_int
@@ -182,12 +185,11 @@ let phase_margin_deg = phase_margin_int_deg
 if phase_margin_rst_deg < phase_margin_int_deg
   let phase_margin_deg = phase_margin_rst_deg
 end
-if op1.op_ok < 1
+if op1.op_ok < 1 | abs(phase_dc_int_deg) > 10 | abs(phase_dc_rst_deg) > 10
   let phase_margin_deg = 0
 end
-echo "dc_gain_db = $&dc_gain_db"
+echo "gain_dc_db = $&gain_dc_db"
 echo "gbw_mhz = $&gbw_mhz"
-echo "ugf_ota_mhz = $&ugf_ota_mhz"
 echo "crossover_int_mhz = $&crossover_int_mhz"
 echo "crossover_rst_mhz = $&crossover_rst_mhz"
 echo "phase_margin_int_deg = $&phase_margin_int_deg"

@@ -11,17 +11,17 @@
 * vcm comes from a 0.5 MOhm divider and must see only gates. The
 * attenuators below return to this copy, which carries their current
 * while the outputs are away from vcm (start-up, overload). A
-* two-stage follower is used because a single-stage one (20 kOhm out)
-* leaves the loop's operating point beyond Newton's reach at slow_cold.
+* single-stage follower (20 kOhm out) leaves the CTIA operating point
+* beyond Newton's reach at slow_cold, so the follower has two stages.
 xfol_tail  fol_src  vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 5 uA
-xfol_in    fol_out  vcm      fol_src  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfol_fb    fol_dio  vcm_copy fol_src  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfol_dio   fol_dio  fol_dio  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfol_mir   fol_out  fol_dio  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfol_in    fol_out  vcm      fol_src  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xfol_fb    fol_dio  vcm_copy fol_src  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xfol_dio   fol_dio  fol_dio  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfol_mir   fol_out  fol_dio  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfol_drv   vcm_copy fol_out  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; density of xfol_dio, no systematic offset
 xfol_snk   vcm_copy vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 5 uA
-xfol_cc    vcm_copy fol_cz                 sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                ; 1.5 pF, 4 MHz follower
-xfol_rz    fol_cz   fol_out  vss           sky130_fd_pr__res_high_po_0p35 l=20                                 ; 20 kOhm, cancels the right-half-plane zero
+xfol_cc    vcm_copy fol_cz                 sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                ; 1.5 pF, 4 MHz closed loop
+xfol_rz    fol_cz   fol_out  vss           sky130_fd_pr__res_high_po_0p35 l=20                                 ; 21 kOhm, cancels the right-half-plane zero
 
 * ------------------------------------------------------------------
 * Input attenuators, 1/5 towards vcm
@@ -29,7 +29,7 @@ xfol_rz    fol_cz   fol_out  vss           sky130_fd_pr__res_high_po_0p35 l=20  
 
 * tap = vcm + (out - vcm) / 5 keeps each sense pair within +/-0.12 V
 * for out - vcm of +/-0.6 V. No current flows at balance, and the
-* capacitors (4:1, like the resistors) keep the ratio flat beyond the
+* capacitors (1:4, like the resistors) keep the ratio flat beyond the
 * tap pole.
 xrt_p      out_p    tap_p    vss           sky130_fd_pr__res_high_po_0p35 l=800                                ; 800 kOhm, 1 MOhm load on out_p
 xrb_p      tap_p    vcm_copy vss           sky130_fd_pr__res_high_po_0p35 l=200                                ; 200 kOhm
@@ -44,14 +44,16 @@ xcb_n      tap_n    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Sense pairs, one per output
 * ------------------------------------------------------------------
 
-* 20 kOhm degeneration keeps each pair linear and both halves on over
-* +/-0.12 V (out - vcm of +/-0.6 V) at slow_cold.
-xtail_a    src_a    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA a pair
-xtail_b    src_b    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense_p   cm_ctrl  tap_p    deg_p    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_a     node_y   vcm_copy deg_ra   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 21 kOhm of degeneration keeps each pair linear, with both halves
+* above 20 % of the tail, over +/-0.12 V (out - vcm of +/-0.6 V) at
+* slow_cold. The 1/5 attenuation multiplies the pairs' offset by five
+* at the output common mode.
+xtail_a    src_a    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 5 uA a pair, Vds 0.2 V at slow_cold
+xtail_b    src_b    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsense_p   cm_ctrl  tap_p    deg_p    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2 for offset
+xref_a     ref_drn  vcm_copy deg_ra   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsense_n   cm_ctrl  tap_n    deg_n    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_b     node_y   vcm_copy deg_rb   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_b     ref_drn  vcm_copy deg_rb   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdeg_p     deg_p    src_a    vss           sky130_fd_pr__res_high_po_0p35 l=20
 xdeg_ra    deg_ra   src_a    vss           sky130_fd_pr__res_high_po_0p35 l=20
 xdeg_n     deg_n    src_b    vss           sky130_fd_pr__res_high_po_0p35 l=20
@@ -61,20 +63,23 @@ xdeg_rb    deg_rb   src_b    vss           sky130_fd_pr__res_high_po_0p35 l=20
 * Load mirror and output
 * ------------------------------------------------------------------
 
-* node_y carries the reference halves and is mirrored onto cm_ctrl,
-* where the sense halves pull down, so cm_ctrl rises when the output
-* common mode falls below vcm.
-xload_y    node_y   node_y   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_x    cm_ctrl  node_y   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The reference halves are mirrored onto cm_ctrl, where the sense
+* halves pull down, so cm_ctrl rises when the output common mode falls
+* below vcm. With the outputs at ground all of both tails is mirrored
+* up and cm_ctrl goes to the rail, which turns the OTA sinks hard on.
+* The two drains sit at different voltages across corners, which
+* leaves a systematic common-mode error of +/-21 mV at the corners.
+xmir_in    ref_drn  ref_drn  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+xmir_out   cm_ctrl  ref_drn  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
 
 * ------------------------------------------------------------------
 * Loop compensation
 * ------------------------------------------------------------------
 
-* cm_ctrl is a high-impedance node, so the loop has two integrators
-* (this one and the OTA's Miller capacitor). The series R and C put a
-* zero near 350 kHz, under the 1.5 MHz crossover.
-xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=120                                ; 220 kOhm
-xcc        comp     vss                    sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                ; 2.1 pF
+* cm_ctrl is a high-impedance node, so the loop has two integrators,
+* this one and the OTA's Miller capacitor. The series R and C put a
+* zero near 330 kHz, under the 1.5 MHz crossover.
+xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=120                                ; 120 kOhm
+xcc        comp     vss                    sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                ; 4 pF
 
 .ends gaucorr_cmfb
