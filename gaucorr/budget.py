@@ -36,14 +36,17 @@ C_FEEDBACK = 1.6e-12         # 16 units of 100 fF
 C_SAMPLE = 1.0e-12           # C_R and C_S
 C_OUTPUT_WIRE = 50e-15
 CAP_LOW = 0.89               # cap_mim_m3_1 area capacitance at cap low
-R_RESET = 80e3               # kit poly, 50 to 100 kOhm window
+R_RESET = 69.6e3             # res_high_po, 50 to 100 kOhm window
 
-GM_OVER_ID_PAIR = 18.0       # weak-moderate inversion input pair
-GM_OVER_ID_SECOND = 12.0
-LOAD_NOISE_RATIO = 0.5       # gm of PMOS loads over gm1
-FLICKER_SHARE = 0.25         # of the CTIA noise, after CDS
+GM_OVER_ID_PAIR = 21.0       # weak inversion input pair
 CTIA_NOISE_TARGET = 0.40e-3
 NOISE_LIMIT = 0.8e-3
+
+# Total CTIA noise after CDS over the input pair's channel noise alone,
+# (8/3) kT / (beta Cc). Taken from the noise bench at tt and 85 C
+# (0.374 mV with Cc 4.4 pF), so it holds the loads, cascodes, second
+# stage, CMFB and the tracking gate of C_S.
+NOISE_EXCESS = 6.6
 
 
 def cells_per_side():
@@ -101,26 +104,24 @@ def loop():
     }
 
 
-def thermal_noise_after_cds(gm1):
-    """CTIA thermal noise after CDS for a first-stage gm1 per side."""
-    density = math.sqrt(2 * (8 / 3) * BOLTZMANN * HOT_TEMP_K / gm1 * (1 + LOAD_NOISE_RATIO))
-    beta = feedback_factor()
-    crossover = beta * GBW
-    band = math.pi * crossover * (1 - math.exp(-2 * math.pi * crossover * WINDOW))
-    return density / beta * math.sqrt(band)
+def ctia_noise_after_cds(miller):
+    """CTIA noise after CDS for a Miller capacitor; with GBW = gm1 / (2 pi Cc)
+    the noise bandwidth and gm1 cancel, so Cc alone sets it."""
+    channel = (8 / 3) * BOLTZMANN * HOT_TEMP_K / (feedback_factor() * miller)
+    return math.sqrt(NOISE_EXCESS * channel)
 
 
 def first_stage():
-    thermal_target = CTIA_NOISE_TARGET * math.sqrt(1 - FLICKER_SHARE)
-    gm1 = (thermal_noise_after_cds(1.0) / thermal_target) ** 2
+    miller = NOISE_EXCESS * (8 / 3) * BOLTZMANN * HOT_TEMP_K / (feedback_factor() * CTIA_NOISE_TARGET ** 2)
+    gm1 = 2 * math.pi * GBW * miller
     current = gm1 / GM_OVER_ID_PAIR
-    miller = gm1 / (2 * math.pi * GBW)
     return {
-        "thermal target after CDS (mV)": thermal_target * 1e3,
-        "gm1 per side needed (uS)": gm1 * 1e6,
+        "CTIA noise target after CDS (mV)": CTIA_NOISE_TARGET * 1e3,
+        "Miller capacitor Cc needed (pF)": miller * 1e12,
+        "gm1 per side for 25 MHz (uS)": gm1 * 1e6,
         "pair current per side (uA)": current * 1e6,
         "tail current (uA)": 2 * current * 1e6,
-        "Miller capacitor Cc (pF)": miller * 1e12,
+        "noise with Cc 4.4 pF as built (mV)": ctia_noise_after_cds(4.4e-12) * 1e3,
     }
 
 

@@ -192,3 +192,8 @@ def test_garbled_record_fails(case):
 def test_missing_column_fails():
     with pytest.raises(waves.RecordError, match="lacks v"):
         waves.read(CASES / "missing_column.dat", ["v(vs_p)", "v(vs_n)"])
+
+
+def test_committed_stimulus_is_current():
+    from gaucorr import stimulus
+    assert stimulus.OUTPUT.read_text() == stimulus.text()

@@ -1,0 +1,258 @@
+.. ---------------------------------------------------------------------
+.. datasheet.rst  gaucorr row channel datasheet
+.. ---------------------------------------------------------------------
+
+=====================================
+gaucorr orthogonally coded row channel
+=====================================
+
+1 Design
+========
+
+Sixteen detector columns share one differential row bus. Cell j at chip k
+connects its detector across the bus with the sign s_j w_j(k), where
+w_j(k) = (-1)^popcount(j and k) is the Walsh code in Sylvester order and
+s_j = (-1)^f(j) with the bent function f(j) = j0 j1 xor j2 j3. A code bit
+of 1 connects det_a to bus_p and det_b to bus_n. The sign scrambling keeps
+the rows orthogonal and caps every chip at ten cells pushing one way, so
+the peak charge per side is 500 fC (0.31 V on 1.6 pF) where plain codes
+give 800 fC in chip 0.
+
+The CTIA integrates the bus current on Cf of 1.6 pF per side for exactly
+1.000 us a chip. C_R samples the output from tick 1 to 3 and C_S from
+tick 8 to 16, and the CDS value of a chip is
+V_k = (vs_p - vs_n) - (vr_p - vr_n), read at tick 30. Cell j decodes as
+D_j = (1/16) sum_k s_j w_j(k) V_k. Errors are taken after subtracting a
+dark frame and dividing by one gain, the mean dark-subtracted D_j of a
+frame with every cell at 50 nA at the same corner.
+
+The supply is shared with the code logic, so the path is fully
+differential from the detector to the sample capacitors and ground is the
+quiet rail. The OTA has an NMOS LVT input pair with its tail on ground, a
+cascode whose gate tracks the tail node, fixed PMOS loads above half the
+tail, NMOS common-mode sinks on the first-stage outputs and an LVT PMOS
+second stage. vcm is 0.52 VDD from a matched poly divider behind a
+2.8 us low-pass.
+
+2 Blocks
+========
+
+The channel contains the five analog blocks below, one subcircuit a file
+in spice/, and sky130_fd_sc_hd inverters as switch drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Current at tt
+   * - gaucorr_cell (16)
+     - four nfet_01v8_lvt switches W 4 L 0.35, 13.3 kOhm at slow_cold
+     - none
+   * - gaucorr_ota
+     - LVT pair 80/1 at 31 uA a side (gm1 670 uS), tracking cascode, loads
+       40 uA, LVT PMOS drivers 90/0.75 at 66 uA, Cc 4.4 pF, Rz 2.5 kOhm
+     - 218 uA
+   * - gaucorr_cmfb
+     - 1/5 attenuators to a vcm follower, two degenerated LVT pairs, one
+       PMOS mirror onto cm_ctrl, 120 kOhm and 4 pF zero
+     - 20 uA
+   * - gaucorr_cds
+     - Cf 16 x 100 fF, reset res_high_po 69.6 kOhm with an LVT gate on the
+       summing side, C_R and C_S 10 x 100 fF behind native and LVT PMOS
+       gates with half-width dummies
+     - none
+   * - gaucorr_bias
+     - low-voltage cascode NMOS and PMOS references from iref, LVT PMOS
+       cascode, vcm divider of 12 + 13 units of 80 kOhm and 5.5 pF
+     - 21 uA with iref
+
+3 Ports
+=======
+
+The channel top has the ports below. Logic inputs are VDD-level CMOS
+signals from the sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, shared with the code logic
+   * - iref
+     - input
+     - 10 uA reference current sunk by the bias block, pin at 0.90 to 1.05 V
+   * - det_a0..15, det_b0..15
+     - analog
+     - detector terminals, 500 fF to ground each
+   * - code0..15
+     - input
+     - code bit j of cell j for the current chip
+   * - ctia_rst, shr, shs
+     - input
+     - reset, reset-level sample, signal sample; high closes the switch
+   * - vr_p, vr_n, vs_p, vs_n
+     - output
+     - held reset and signal levels of the last chip
+   * - ctia_p, ctia_n
+     - output
+     - CTIA outputs, for test
+
+The sequencer gaucorr_sequencer has the ports below. While rst_n or run
+is low, ctia_rst is high, shr and shs are low, code is FFFF hex and chip
+is 0. run is sampled at tick 20 of each chip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 16 MHz, one tick is 62.5 ns
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - run
+     - input
+     - starts frames at the next chip boundary
+   * - code[15:0]
+     - output
+     - scrambled Walsh code of the current chip, bit j for cell j
+   * - ctia_rst, shr, shs
+     - output
+     - phases of Section 4
+   * - frame_start
+     - output
+     - high during chip 0 of a frame
+   * - chip[3:0]
+     - output
+     - chip index k
+
+4 Timing
+========
+
+A chip is 32 ticks, and every edge comes from one tick counter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tick
+     - Event
+   * - 0
+     - ctia_rst opens, integration begins
+   * - 1 to 3
+     - shr closed, C_R tracks
+   * - 8 to 16
+     - shs closed, C_S tracks; integration has lasted 1.000 us at 16
+   * - 17
+     - ctia_rst closes
+   * - 20
+     - code changes to the next chip
+
+5 Performance
+=============
+
+The figures below come from the schematic, with junction areas and the
+wire loads stated in the netlists. Section 5 of the README names the run.
+
+RESULTS_TABLE
+
+Figure 1 shows the sixteen unequal currents of the frames bench at tt,
+decoded against the applied ones, and Figure 2 the CTIA output noise of
+the noise bench at tt and 85 C with the CDS weight applied. Both plots are
+generated by ``python3 -m gaucorr.plots`` from the run folders of the same
+sign-off run.
+
+.. figure:: img/decode_tt.png
+
+   Figure 1. Decoded currents and their error, tt.
+
+.. figure:: img/noise_tt.png
+
+   Figure 2. Output noise density, integrating phase, tt at 85 C.
+
+6 Design benches
+================
+
+The benches below were run outside CI during the design, by ngspice on
+the named decks in scratch folders, and their figures are typed from
+those logs. ``make sweeps`` reruns them through ``signoff sim`` at the
+three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ota_gain
+     - least open-loop gain over vcm +/- 0.5 V (dB)
+     - 77.6
+     - 79.6
+     - 73.8
+   * - ota_loop
+     - OTA gain-bandwidth with its load (MHz)
+     - 23.6
+     - 23.8
+     - 24.0
+   * - cell_ron
+     - cell on-resistance at vcm + 50 mV (kOhm)
+     - 2.57
+     - 13.3
+     - 1.56
+   * - cell_ron
+     - cell leakage (pA)
+     - 0.04
+     - 0.007
+     - 14.5
+   * - cds_switch
+     - signal-dependent sample injection, before normalisation (% FS)
+     - 0.041
+     - 0.111
+     - 0.023
+   * - cds_switch
+     - R Cf of the reset path (ns)
+     - 113
+     - 141
+     - 89
+   * - bias_op
+     - unit NMOS and PMOS current at 0.25 V (uA)
+     - 10.08, 10.07
+     - 10.02, 10.02
+     - 10.16, 10.14
+   * - bias_op
+     - vcm low-pass time constant (us)
+     - 2.76
+     - 3.32
+     - 2.23
+   * - cosim_smoke
+     - shr, shs, ctia_rst and code edges after ctia_rst falls (ticks)
+     - 1, 3, 8, 16, 17, 20
+     - same
+     - same
+
+The shortest bench of each block was also run at the crossings of the
+ranges. With ``signoff sim --at vdd=1.62`` at fast_hot, the frames bench
+decodes within 0.081% of full scale (crosstalk 0.085%), ctia_stb reads
+67.9 degrees, cmfb_stb 62.2 degrees and startup 24.9 us. By hand, ss at
+85 C, ff at -40 C and 1.98 V, ss with low passives and ff with high
+passives were run on ota_gain, ota_loop, cmfb_stb, cell_ron, cds_switch
+and bias_op. Every figure held but one: ota_gain reads 69.9 dB at ff,
+85 C and 1.62 V against the 70 dB of the gain budget, which is listed in
+signoff/pending.
+
+7 Open items
+============
+
+The real-number model, the sequencer's own bench, reset test and OpenROAD
+flow, and the drawn core with its analog configurations are not built
+yet. Every such part, and each row that waits for it, stands in
+signoff/pending with its reason, and the rows marked extracted are judged
+on the schematic until the core is drawn.
