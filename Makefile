@@ -10,7 +10,7 @@ BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
 DESIGN   := ota_gain ota_loop cell_ron cds_switch bias_op bias_startup cosim_smoke
 CORNERS  := tt slow_cold fast_hot
 
-.PHONY: all check test signoff decode budget pending $(BENCHES) $(DESIGN) sweeps
+.PHONY: all check test signoff decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps
 
 all: $(COSIM)
 
@@ -48,7 +48,7 @@ $(BENCHES) $(DESIGN): all
 
 decode: all
 	signoff sim $(CONFIG) frames --corner $(CORNER)
-	$(PYTHON) -m gaucorr.frames build/signoff/gaucorr/spec/frames/$(CORNER)
+	$(PYTHON) -m gaucorr.frames build/signoff/gaucorr.sim.frames/spec/frames/$(CORNER)
 
 # ----------------------------------------------------------------------
 # design benches at every corner, outside CI
@@ -57,3 +57,10 @@ sweeps: all
 	mkdir -p build
 	for bench in $(DESIGN); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done | tee build/sweeps.log
+
+# ----------------------------------------------------------------------
+# datasheet table and plots from the last sign-off run
+# ----------------------------------------------------------------------
+datasheet:
+	$(PYTHON) -m gaucorr.results build/signoff/gaucorr/spec/values.csv
+	$(PYTHON) -m gaucorr.plots build/signoff/gaucorr/spec

@@ -157,10 +157,10 @@ A chip is 32 ticks, and every edge comes from one tick counter.
 5 Performance
 =============
 
-The figures below come from the schematic, with junction areas and the
-wire loads stated in the netlists. Section 5 of the README names the run.
-
-RESULTS_TABLE
+Every row of the specification is given at the three corners in the
+results table of the README, which names the run that made it. The
+figures come from the schematic, with junction areas and the wire loads
+stated in the netlists.
 
 Figure 1 shows the sixteen unequal currents of the frames bench at tt,
 decoded against the applied ones, and Figure 2 the CTIA output noise of

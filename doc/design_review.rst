@@ -41,7 +41,7 @@ to D3.
        Sign scrambling (R1) now caps the chip charge at ten cells.
      - frames at tt, slow_cold and fast_hot with the full-scale and
        unequal frames; ota_gain at slow_cold and fast_hot, run outside
-       CI (Section 3).
+       CI (datasheet, Section 6).
    * - 2
      - A drawn core judged only in a models configuration is never
        checked as drawn.
@@ -65,7 +65,7 @@ to D3.
      - NMOS LVT input pair, tail on ground, PMOS loads and LVT PMOS
        second stage, vcm at 0.52 VDD.
      - psrr with 20 seeds at every corner; OTA operating points at
-       slow_cold in Section 3.
+       slow_cold, outside CI (datasheet, Section 6).
    * - 5
      - With the reset switch closed, a rail state with the input pair
        off can hold itself after power-up.
@@ -140,7 +140,7 @@ to D3.
        vcm + 50 mV, because the halo raises its threshold.
      - high
      - nfet_01v8_lvt W 4, L 0.35: 13.3 kOhm.
-     - cell_ron, run outside CI (Section 3).
+     - cell_ron, run outside CI (datasheet, Section 6).
    * - D2
      - C_R and C_S track a ramping output, and an LVT gate near threshold
        at slow_cold bends the held level by about 1% of full scale.

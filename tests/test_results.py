@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------
+# test_results.py  results table picks the worst figure
+# ----------------------------------------------------------------------
+import pytest
+
+from gaucorr import results
+
+ROWS = [{"name": "gain", "min": 40, "unit": "dB"}, {"name": "noise", "max": 0.8, "unit": "mV"}]
+
+
+def write(path, entries):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},u,schematic" for row, where, value in entries]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [(51.0, 47.0), (47.0, 51.0)])
+def test_worst_sample_in_both_orders(tmp_path, order):
+    path = write(tmp_path / "values.csv", [("gain", "tt sample 1", order[0]), ("gain", "tt sample 2", order[1]),
+                                           ("noise", "tt temp=85", 0.3), ("noise", "fast_hot temp=85", 0.5)])
+    text = results.table(results.read_values(path), ROWS)
+    assert "| gain | at least 40 | dB | 47 |" in text
+    assert "| noise | at most 0.8 | mV | 0.3 |  | 0.5 | schematic |" in text
+
+
+def test_row_without_figures_is_pending(tmp_path):
+    path = write(tmp_path / "values.csv", [("noise", "tt", 0.3)])
+    assert "| gain | at least 40 | dB | not run | not run | not run | pending |" in results.table(results.read_values(path), ROWS)
+
+
+def test_empty_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(ValueError):
+        results.read_values(path)
