@@ -117,7 +117,9 @@ to D3.
        plan's 1 GOhm let gate and junction leakage move the summing
        nodes up to 160 mV at 85 C.
      - noise and psrr write the summing-node voltages, and their
-       measurements fail when either is more than 50 mV off vcm.
+       measurements fail when either is more than 50 mV off vcm. Two
+       psrr samples at slow_cold fail this check through the CMFB's
+       common-mode error, listed in signoff/pending.
    * - R1
      - With every cell at 50 nA, chip 0 plus the reset pedestal moves
        each output 0.54 to 0.64 V at 1.62 V and low Cf, beyond the

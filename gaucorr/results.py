@@ -43,7 +43,7 @@ def table(values, rows):
             if figures:
                 cells.append(f"{worst(figures):.4g}")
             else:
-                cells.append("not run" if row["name"] not in values and corner in row.get("corners", CORNERS) else "")
+                cells.append("no value" if row["name"] not in values and corner in row.get("corners", CORNERS) else "")
         source = "schematic" if row["name"] in values else "pending"
         lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)

@@ -25,7 +25,7 @@ def test_worst_sample_in_both_orders(tmp_path, order):
 
 def test_row_without_figures_is_pending(tmp_path):
     path = write(tmp_path / "values.csv", [("noise", "tt", 0.3)])
-    assert "| gain | at least 40 | dB | not run | not run | not run | pending |" in results.table(results.read_values(path), ROWS)
+    assert "| gain | at least 40 | dB | no value | no value | no value | pending |" in results.table(results.read_values(path), ROWS)
 
 
 def test_empty_values_fail(tmp_path):
