@@ -255,4 +255,7 @@ The real-number model, the sequencer's own bench, reset test and OpenROAD
 flow, and the drawn core with its analog configurations are not built
 yet. Every such part, and each row that waits for it, stands in
 signoff/pending with its reason, and the rows marked extracted are judged
-on the schematic until the core is drawn.
+on the schematic until the core is drawn. The supply-rejection row is
+pending too: its bench refuses two slow_cold mismatch samples whose
+summing nodes follow the CMFB's common-mode error beyond 50 mV from vcm
+(README, results).
