@@ -112,7 +112,7 @@ def ctia_noise_after_cds(miller):
 
 
 def first_stage():
-    miller = NOISE_EXCESS * (8 / 3) * BOLTZMANN * HOT_TEMP_K / (feedback_factor() * CTIA_NOISE_TARGET ** 2)
+    miller = 1e-12 * (ctia_noise_after_cds(1e-12) / CTIA_NOISE_TARGET) ** 2
     gm1 = 2 * math.pi * GBW * miller
     current = gm1 / GM_OVER_ID_PAIR
     return {

@@ -6,7 +6,6 @@ V_k = (vs_p - vs_n) - (vr_p - vr_n), read 30 ticks after ctia_rst opens,
 and cell j decodes as D_j = (1/16) sum_k M[j, k] V_k."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -173,8 +172,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (waves.RecordError, FrameError) as error:
-        print(f"frames: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("frames", main, (FrameError,))

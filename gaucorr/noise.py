@@ -6,7 +6,6 @@ estimate from .noise of the integrating phase: the output density S(f)
 weighted by the CDS transfer 4 sin^2(pi f T), T the sample spacing."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -81,8 +80,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (waves.RecordError, SpectrumError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("noise", main, (SpectrumError,))

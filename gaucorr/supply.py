@@ -6,7 +6,6 @@ ctia_p - ctia_n at one frequency, from an AC record of real and imaginary
 parts. A common-mode tone does not count."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -48,8 +47,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (waves.RecordError, RejectionError, noise.SpectrumError) as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("psrr", main, (RejectionError, noise.SpectrumError))

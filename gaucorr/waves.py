@@ -4,6 +4,8 @@
 """A record is written with wr_singlescale and wr_vecnames set: one header
 line of vector names, then one row of numbers a time point."""
 
+import sys
+
 import numpy as np
 
 
@@ -53,3 +55,12 @@ def crossings(time, signal, level, rising):
     edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     share = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
     return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def command(name, main, errors):
+    """Entry point of a bench post: a refused input exits 1 with its reason."""
+    try:
+        main(sys.argv[1:])
+    except (RecordError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
