@@ -38,7 +38,9 @@ second stage. vcm is 0.52 VDD from a matched poly divider behind a
 ========
 
 The channel contains the five analog blocks below, one subcircuit a file
-in spice/, and sky130_fd_sc_hd inverters as switch drivers.
+in spice/, and sky130_fd_sc_hd inverters as switch drivers. The currents
+are the schematic's operating points at tt, from the design benches of
+Section 6.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +183,8 @@ sign-off run.
 
 The benches below were run outside CI during the design, by ngspice on
 the named decks in scratch folders, and their figures are typed from
-those logs. ``make sweeps`` reruns them through ``signoff sim`` at the
-three corners.
+those logs. Every figure is from the schematic. ``make sweeps`` reruns
+them through ``signoff sim`` at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +241,8 @@ three corners.
      - same
 
 The shortest bench of each block was also run at the crossings of the
-ranges. With ``signoff sim --at vdd=1.62`` at fast_hot, the frames bench
+ranges. With ``signoff sim --at vdd=1.62`` at fast_hot on commit 795788a
+(schematic), the frames bench
 decodes within 0.081% of full scale (crosstalk 0.085%), ctia_stb reads
 67.9 degrees, cmfb_stb 62.2 degrees and startup 24.9 us. By hand, ss at
 85 C, ff at -40 C and 1.98 V, ss with low passives and ff with high

@@ -15,3 +15,5 @@ Fix
 ---
 
 W 4, L 0.35, which reads 13.3 kOhm at slow_cold and 11.7 to 15.1 kOhm over ten ss_mm seeds (cell_ron).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 The sample gates use the native nfet_03v3_nvt (L 0.8) beside a PMOS LVT of 1.2 times its width, 1.2 to 2.4 kOhm over vcm +/- 0.45 V. The nonlinearity fell to 0.11% at slow_cold (cds_switch).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 inv_8 for both the complement and the true gate of shr and shs, which gives 0.04, 0.11 and 0.02% (cds_switch).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

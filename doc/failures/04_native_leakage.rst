@@ -15,3 +15,5 @@ Fix
 ---
 
 L 0.8, which leaks 0.76 pA per um of width. The kit's native bins cover L 0.5 to 0.908 only.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 l=69, 69.6 kOhm at tt, R Cf 81 to 156 ns over the corners and crossings.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

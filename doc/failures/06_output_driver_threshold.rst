@@ -15,3 +15,5 @@ Fix
 ---
 
 pfet_01v8_lvt output drivers, L 0.75. At L 0.5 their Vsg of 0.29 V at fast_hot pushed the loads out of saturation and the gain fell to 68 dB.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 The attenuators return to a follower copy of vcm inside the CMFB, so vcm sees gates only.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

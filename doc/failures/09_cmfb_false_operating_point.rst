@@ -15,3 +15,5 @@ Fix
 ---
 
 A single PMOS mirror onto a high-impedance cm_ctrl, with a series 120 kOhm and 4 pF zero near 330 kHz. The error is +/-21 mV systematic and about 15 mV sigma (cmfb_stb, mismatch runs outside CI).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 Loads of 40 uA, 1.18 times half the tail. Ten seeds at each corner escaped both rail states.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 Cc of 4.4 pF with gm1 scaled to keep 24 MHz. The budget now sizes Cc first (python3 -m gaucorr.budget).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 An LVT PMOS cascode with its gate from an LVT replica. The unit currents hold within 1% over the corners (bias_op).
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

@@ -15,3 +15,5 @@ Fix
 ---
 
 The port is the reference node. bias_op checks every line against a voltage window.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.

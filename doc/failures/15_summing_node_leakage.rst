@@ -15,3 +15,5 @@ Fix
 ---
 
 100 MOhm, noiseless, whose pole near 1 kHz lies where the CDS weight is below 1e-4.
+
+Figures are from the schematic, run outside CI during the design on the benches named here or in the datasheet, Section 6.
