@@ -33,8 +33,8 @@ xota   gp gn ota_p ota_n cm_ctrl vbn vbp vdd 0  gaucorr_ota
 xcmfb  ctia_p ctia_n vcm cm_ctrl vbn vbp vdd 0  gaucorr_cmfb
 vinj_p  gp  sum_n  dc 0 ac {inj_ac} 0
 vinj_n  gn  sum_p  dc 0 ac {inj_ac} 180
-rdc_p   sum_p  ctia_p  100meg  noisy=0
-rdc_n   sum_n  ctia_n  100meg  noisy=0
+rdc_p   sum_p  ctia_p  10meg   noisy=0
+rdc_n   sum_n  ctia_n  10meg   noisy=0
 
 * common-mode probe at the OTA outputs, and a held differential swing
 vout_p    ctia_p  ota_p   dc 0 ac {cm_vac}

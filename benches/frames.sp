@@ -1,6 +1,6 @@
 gaucorr frames bench: channel and sequencer over the frame plan
 * ----------------------------------------------------------------------
-* frames.sp  sixteen cells decoded over seven frames
+* frames.sp  sixteen cells decoded over nine frames
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
 .include $ROOT/spice/gaucorr_ota.spice
@@ -129,7 +129,7 @@ cload_vsn  vs_n  0  30f
 .meas tran supply_a avg i(vsupply) from={first+3*frame} to={first+4*frame}
 .meas tran supply_mw param='-supply_a*vdd*1e3'
 
-.tran 2n {first+7*frame+2u} 0 10n
+.tran 2n {first+9*frame+2u} 0 10n
 
 .control
 set num_threads=1

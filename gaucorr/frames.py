@@ -20,7 +20,10 @@ FIRST_CHIP = 4.0e-6          # ctia_rst opens for chip 0 of the first frame
 # frame plan
 UNEQUAL = [FULL_SCALE * (1 + (7 * cell + 3) % 16) / 16 for cell in range(codes.CELLS)]
 HOT_CELLS = (2, 10, 15)
-FRAMES = ("settle", "dark", "full", "unequal", *(f"hot{cell}" for cell in HOT_CELLS))
+PEAK_CHIP = 0                # ten cells push one way
+SWUNG_CHIP = 3               # ten cells push the other way
+FRAMES = ("settle", "dark", "full", "unequal", "ten", "mixed", *(f"hot{cell}" for cell in HOT_CELLS))
+JUDGED = ("unequal", "ten", "mixed")
 
 GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
 HELD = ("vr_p", "vr_n", "vs_p", "vs_n")
@@ -30,14 +33,30 @@ class FrameError(ValueError):
     pass
 
 
+def majority(chip):
+    """Cells that push the output the way most cells do in a chip."""
+    column = codes.matrix()[:, chip]
+    return column == np.sign(column.sum())
+
+
 def currents(frame):
-    """Detector currents of one frame of the plan, in A."""
+    """Detector currents of one frame of the plan, in A. Frame ten lights
+    the ten majority cells of one chip; frame mixed lights those of a
+    chip of the other sign, with the six others at 1/16 to 6/16 of full
+    scale, so the two frames swing the outputs to both ends."""
     if frame == "dark":
         return np.zeros(codes.CELLS)
     if frame in ("settle", "full"):
         return np.full(codes.CELLS, FULL_SCALE)
     if frame == "unequal":
         return np.array(UNEQUAL)
+    if frame == "ten":
+        return FULL_SCALE * majority(PEAK_CHIP)
+    if frame == "mixed":
+        lit = majority(SWUNG_CHIP)
+        mixed = FULL_SCALE * lit.astype(float)
+        mixed[~lit] = FULL_SCALE * np.arange(1, 7) / 16
+        return mixed
     if frame.startswith("hot") and int(frame[3:]) in range(codes.CELLS):
         lit = np.zeros(codes.CELLS)
         lit[int(frame[3:])] = FULL_SCALE
@@ -71,12 +90,13 @@ def figures(decoded):
     def estimate(frame):
         return (np.asarray(decoded[frame]) - dark) / gain
 
-    error = np.abs(estimate("unequal") - currents("unequal")) / FULL_SCALE
+    errors = {frame: np.abs(estimate(frame) - currents(frame)) / FULL_SCALE for frame in JUDGED}
     crosstalk = [np.delete(np.abs(estimate(f"hot{cell}")), cell).max() / FULL_SCALE for cell in HOT_CELLS]
     return {
         "estimate": estimate("unequal"),
-        "decode_error_pct": 100 * error.max(),
-        "worst_cell": int(error.argmax()),
+        "decode_error_pct": 100 * max(value.max() for value in errors.values()),
+        **{f"error_{frame}_pct": 100 * errors[frame].max() for frame in JUDGED},
+        "worst_cell": int(errors["unequal"].argmax()),
         "crosstalk_pct": 100 * max(crosstalk),
         "dark_offset_pct": 100 * np.abs(dark).max() / gain / FULL_SCALE,
         "gain": gain,

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 """ngspice has no periodic noise analysis, so the noise after CDS is an
 estimate from .noise of the integrating phase: the output density S(f)
-weighted by the CDS transfer 4 sin^2(pi f T), T the sample spacing."""
+weighted by the CDS transfer 4 sin^2(pi f T), T the sample spacing, plus
+the kT/C that each sample capacitor takes when its switch opens."""
 
 import os
 
@@ -11,6 +12,8 @@ import numpy as np
 
 from . import waves
 
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
 WINDOW = 812.5e-9
 DENSE_STEPS = 40
 AVERAGE_FROM = 40
@@ -49,6 +52,16 @@ def cds_noise(frequency, density, window=WINDOW):
     return float(np.sqrt(low + high))
 
 
+def sampled_noise(capacitances, celsius):
+    """RMS of the kT/C charges left on the held capacitors, in V."""
+    capacitances = np.atleast_1d(np.asarray(capacitances, dtype=float))
+    if capacitances.size == 0 or not np.all(np.isfinite(capacitances)) or np.any(capacitances <= 0):
+        raise SpectrumError("sample capacitances must be finite and positive")
+    if not -60 <= celsius <= 200:
+        raise SpectrumError(f"temperature {celsius} C is not a die temperature")
+    return float(np.sqrt(np.sum(BOLTZMANN * (celsius + KELVIN) / capacitances)))
+
+
 def decoded_noise(chip_noise, chips=16):
     """Noise of one decoded cell: sixteen chips weighted +-1/16."""
     return chip_noise / np.sqrt(chips)
@@ -71,12 +84,25 @@ def check_summing_nodes(record, limit=0.05):
             raise SpectrumError(f"{node} is {off * 1e3:.1f} mV off vcm, beyond {limit * 1e3:.0f} mV")
 
 
-def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
+def deck_temperature(environment=os.environ):
+    try:
+        return float(environment["SIGNOFF_TEMP"])
+    except KeyError:
+        raise SpectrumError("SIGNOFF_TEMP is not set, so the kT/C term has no temperature") from None
+    except ValueError:
+        raise SpectrumError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, not a number") from None
+
+
+def main(arguments, environment=os.environ):
+    folder = arguments[0] if arguments else environment.get("SIGNOFF_DIR", ".")
     check_summing_nodes(waves.read(os.path.join(folder, "noise_op.dat"), ["v(vcm)", "v(sum_p)", "v(sum_n)"]))
     record = waves.read(os.path.join(folder, "noise.dat"), ["onoise_spectrum"])
-    frequency = waves.scale(record)
-    print(f"cds_noise_mv = {cds_noise(frequency, record['onoise_spectrum']) * 1e3:.6g}")
+    held = waves.read(os.path.join(folder, "noise_cap.dat"), ["c_r", "c_s"])
+    amplifier = cds_noise(waves.scale(record), record["onoise_spectrum"])
+    sampled = sampled_noise([held["c_r"][0], held["c_s"][0]], deck_temperature(environment))
+    print(f"* C_R {held['c_r'][0] * 1e12:.4f} pF, C_S {held['c_s'][0] * 1e12:.4f} pF differential")
+    print(f"* amplifier {amplifier * 1e3:.4f} mV, sampled kT/C {sampled * 1e3:.4f} mV")
+    print(f"cds_noise_mv = {np.hypot(amplifier, sampled) * 1e3:.6g}")
 
 
 if __name__ == "__main__":

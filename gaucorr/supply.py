@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
-# supply.py  supply rejection at the differential output
+# supply.py  supply rejection at the held CDS value
 # ----------------------------------------------------------------------
 """Rejection of a VDD tone: the ratio of the tone on VDD to the tone on
-ctia_p - ctia_n at one frequency, from an AC record of real and imaginary
-parts. A common-mode tone does not count."""
+the held CDS value (vs_p - vs_n) - (vr_p - vr_n) at one frequency, from
+AC records of real and imaginary parts. The bench writes one record for
+each sign of the output swing, and the worse one counts."""
 
 import os
 
@@ -12,7 +13,8 @@ import numpy as np
 from . import noise, waves
 
 TONE = 1e6
-PARTS = ("vdd", "ctia_p", "ctia_n")
+SIDES = ("high", "low")
+PARTS = ("vdd", "held")
 
 
 class RejectionError(ValueError):
@@ -30,20 +32,35 @@ def phasor(record, name, frequency):
 
 def rejection_db(record, frequency=TONE):
     supply = phasor(record, "vdd", frequency)
-    output = phasor(record, "ctia_p", frequency) - phasor(record, "ctia_n", frequency)
+    output = phasor(record, "held", frequency)
     if abs(supply) == 0:
         raise RejectionError("no tone on VDD")
     if abs(output) == 0:
-        raise RejectionError("differential output is exactly zero, so the record is not a simulation")
+        raise RejectionError("held value is exactly zero, so the record is not a simulation")
     return float(20 * np.log10(abs(supply) / abs(output)))
 
 
-def main(arguments):
+def check_swing(record, swing, tolerance=0.05):
+    """The outputs must sit apart by twice the intended swing."""
+    apart = abs(float(record["v(ctia_p)"][0]) - float(record["v(ctia_n)"][0]))
+    print(f"* ctia_p - ctia_n = {apart:.4f} V")
+    if abs(apart - 2 * swing) > tolerance:
+        raise RejectionError(f"outputs are {apart:.3f} V apart, not {2 * swing:.3f} V")
+
+
+def main(arguments, swing=0.39):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
-    noise.check_summing_nodes(waves.read(os.path.join(folder, "psrr_op.dat"), ["v(vcm)", "v(sum_p)", "v(sum_n)"]))
     needed = [f"{part}_{name}" for name in PARTS for part in ("re", "im")]
-    record = waves.read(os.path.join(folder, "psrr.dat"), needed)
-    print(f"rejection_db = {rejection_db(record):.6g}")
+    figures = []
+    for side in SIDES:
+        point = waves.read(os.path.join(folder, f"psrr_op_{side}.dat"),
+                           ["v(vcm)", "v(sum_p)", "v(sum_n)", "v(ctia_p)", "v(ctia_n)"])
+        noise.check_summing_nodes(point)
+        check_swing(point, swing)
+        figure = rejection_db(waves.read(os.path.join(folder, f"psrr_{side}.dat"), needed))
+        print(f"rejection_{side}_db = {figure:.6g}")
+        figures.append(figure)
+    print(f"rejection_db = {min(figures):.6g}")
 
 
 if __name__ == "__main__":

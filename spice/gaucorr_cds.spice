@@ -69,7 +69,7 @@ xp_rst_n     rst_mid_n  ctia_rst_b  sum_n      vdd  sky130_fd_pr__pfet_01v8_lvt 
 * ------------------------------------------------------------------
 
 * C_R and C_S track a ramping output, so each held level lags by the
-* slope times Ron times 1 pF. An lvt NMOS sits near threshold at mid-rail
+* slope times 2 Ron times the floating 0.6 pF. An lvt NMOS sits near threshold at mid-rail
 * at slow_cold and bends that lag across the swing (about 1% of full
 * scale), so the NMOS is the native nfet_03v3_nvt. L 0.8 keeps it off,
 * under 1 pA at fast_hot with 0.5 V on a terminal.
@@ -82,64 +82,52 @@ xn_shr_p     ctia_p     shr         vr_p       vss  sky130_fd_pr__nfet_03v3_nvt 
 xp_shr_p     ctia_p     shr_b       vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  ; 1.2 x native width flattens Ron
 xnd_shr_p    vr_p       shr_b       vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08  ; dummy, half width
 xpd_shr_p    vr_p       shr         vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58  ; dummy, half width
-xcvr_p00     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p01     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p02     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p03     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p04     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p05     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p06     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p07     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p08     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_p09     vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
 * C_S, signal level, positive side
 xn_shs_p     ctia_p     shs         vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 xp_shs_p     ctia_p     shs_b       vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnd_shs_p    vs_p       shs_b       vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 xpd_shs_p    vs_p       shs         vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-xcvs_p00     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p01     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p02     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p03     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p04     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p05     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p06     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p07     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p08     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_p09     vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
 * C_R, reset level, negative side
 xn_shr_n     ctia_n     shr         vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 xp_shr_n     ctia_n     shr_b       vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnd_shr_n    vr_n       shr_b       vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 xpd_shr_n    vr_n       shr         vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-xcvr_n00     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n01     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n02     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n03     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n04     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n05     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n06     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n07     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n08     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvr_n09     vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
 * C_S, signal level, negative side
 xn_shs_n     ctia_n     shs         vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 xp_shs_n     ctia_n     shs_b       vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnd_shs_n    vs_n       shs_b       vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 xpd_shs_n    vs_n       shs         vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-xcvs_n00     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n01     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n02     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n03     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n04     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n05     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n06     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n07     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n08     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
-xcvs_n09     vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* ------------------------------------------------------------------
+* Sample capacitors, floating between the sides
+* ------------------------------------------------------------------
+
+* A capacitor from each side to ground turns the common-mode supply
+* tone at the outputs into a differential one wherever the two gates'
+* Ron differ (44 dB at slow_cold with 0.39 V of swing). A floating
+* capacitor carries no common-mode current, so Ron mismatch no longer
+* matters. Six 100 fF units across hold less kT/C than the two 1 pF
+* sides they replace (0.5 pF differential).
+* Half the units put their top plate on each side.
+
+* C_R, reset level
+xcr_0        vr_p       vr_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcr_1        vr_n       vr_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcr_2        vr_p       vr_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcr_3        vr_n       vr_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcr_4        vr_p       vr_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcr_5        vr_n       vr_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
+* C_S, signal level
+xcs_0        vs_p       vs_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcs_1        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcs_2        vs_p       vs_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcs_3        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcs_4        vs_p       vs_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xcs_5        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
 * ------------------------------------------------------------------
 * Wire loads, estimated

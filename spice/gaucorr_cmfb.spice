@@ -46,14 +46,14 @@ xcb_n      tap_n    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * 21 kOhm of degeneration keeps each pair linear, with both halves
 * above 20 % of the tail, over +/-0.12 V (out - vcm of +/-0.6 V) at
-* slow_cold. The 1/5 attenuation multiplies the pairs' offset by five
-* at the output common mode.
+* slow_cold. The 1/5 attenuation multiplies the pairs' offset and any
+* difference of their drain currents by five at the output.
 xtail_a    src_a    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 5 uA a pair, Vds 0.2 V at slow_cold
 xtail_b    src_b    vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsense_p   cm_ctrl  tap_p    deg_p    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2 for offset
-xref_a     ref_drn  vcm_copy deg_ra   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsense_n   cm_ctrl  tap_n    deg_n    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_b     ref_drn  vcm_copy deg_rb   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsense_p   sdrn     tap_p    deg_p    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2; more loads the tap and costs CM margin
+xref_a     rdrn     vcm_copy deg_ra   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsense_n   sdrn     tap_n    deg_n    vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_b     rdrn     vcm_copy deg_rb   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdeg_p     deg_p    src_a    vss           sky130_fd_pr__res_high_po_0p35 l=20
 xdeg_ra    deg_ra   src_a    vss           sky130_fd_pr__res_high_po_0p35 l=20
 xdeg_n     deg_n    src_b    vss           sky130_fd_pr__res_high_po_0p35 l=20
@@ -67,10 +67,21 @@ xdeg_rb    deg_rb   src_b    vss           sky130_fd_pr__res_high_po_0p35 l=20
 * halves pull down, so cm_ctrl rises when the output common mode falls
 * below vcm. With the outputs at ground all of both tails is mirrored
 * up and cm_ctrl goes to the rail, which turns the OTA sinks hard on.
-* The two drains sit at different voltages across corners, which
-* leaves a systematic common-mode error of +/-21 mV at the corners.
-xmir_in    ref_drn  ref_drn  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-xmir_out   cm_ctrl  ref_drn  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+*
+* cm_ctrl sits 0.3 V above the mirror diode at slow_cold and 0.35 V
+* below it at fast_hot. Native cascodes with their gates on cm_ctrl
+* hold both pairs' drains one native Vgs below it, so the pairs see
+* equal drains at every corner (the error fell from 21 to 6 mV).
+xcas_s     cm_ctrl  cm_ctrl  sdrn     vss  sky130_fd_pr__nfet_03v3_nvt w=4  l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 0.28 V Vgs at slow_cold
+xcas_r     ref_drn  cm_ctrl  rdrn     vss  sky130_fd_pr__nfet_03v3_nvt w=4  l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* W/L of 4 keeps the diode above the reference cascode at slow_cold,
+* and 20 kOhm source resistors (0.1 V) cut the mirror's share of the
+* mismatch.
+xmir_in    ref_drn  ref_drn  mdeg_in  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmir_out   cm_ctrl  ref_drn  mdeg_out vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmdeg_in   vdd      mdeg_in  vss           sky130_fd_pr__res_high_po_0p35 l=19.3                               ; 20 kOhm
+xmdeg_out  vdd      mdeg_out vss           sky130_fd_pr__res_high_po_0p35 l=19.3
 
 * ------------------------------------------------------------------
 * Loop compensation

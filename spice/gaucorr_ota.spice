@@ -56,11 +56,12 @@ xsnk_n    out_n   vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=48 l=1    n
 * Miller compensation
 * ------------------------------------------------------------------
 
-* Thermal noise after CDS goes as 1/(beta Cc) for a fixed bandwidth,
-* so Cc is set by the 0.40 mV budget at 85 C and gm1 by GBW near 25 MHz.
-xcc_p     out_p   comp_p               sky130_fd_pr__cap_mim_m3_1 w=46 l=46                                          ; 4.4 pF
-xcc_n     out_n   comp_n               sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xrz_p     comp_p  gate_p  vss          sky130_fd_pr__res_high_po_0p35 l=1.5                                          ; 2.5 kOhm, left-half-plane zero for the reset phase
-xrz_n     comp_n  gate_n  vss          sky130_fd_pr__res_high_po_0p35 l=1.5
+* Cc returns to the cascode source, a low-impedance node held to ground
+* by the input pair, not to the driver gate. At 1 MHz a gate-side Cc
+* makes the driver a diode to VDD and the outputs follow VDD at -3 dB;
+* from the cascode node the output common-mode tone falls below -40 dB.
+* The feed-forward zero goes too, so no nulling resistor is needed.
+xcc_p     out_p   casc_p               sky130_fd_pr__cap_mim_m3_1 w=46 l=46                                          ; 4.4 pF
+xcc_n     out_n   casc_n               sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
 .ends gaucorr_ota

@@ -72,14 +72,63 @@ def test_summing_node_check(tmp_path):
         noise.check_summing_nodes(bad)
 
 
-def test_main_reads_bench_files(tmp_path, capsys):
+def test_sampled_noise_known_answer():
+    # kT/C of 0.5 pF at 85 C is 99.4 uV; two such samples add in power
+    assert noise.sampled_noise([0.5e-12], 85) == pytest.approx(99.42e-6, rel=1e-3)
+    assert noise.sampled_noise([0.5e-12, 0.5e-12], 85) == pytest.approx(99.42e-6 * np.sqrt(2), rel=1e-3)
+
+
+def test_sampled_noise_scales_with_capacitance_and_temperature():
+    assert noise.sampled_noise([1.0e-12], 85) == pytest.approx(noise.sampled_noise([0.5e-12], 85) / np.sqrt(2), rel=1e-9)
+    cold, hot = noise.sampled_noise([0.5e-12], -40), noise.sampled_noise([0.5e-12], 85)
+    assert hot / cold == pytest.approx(np.sqrt(358.15 / 233.15), rel=1e-9)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -0.5e-12, np.nan])
+def test_sampled_noise_refuses_bad_capacitance(capacitance):
+    with pytest.raises(noise.SpectrumError):
+        noise.sampled_noise([0.5e-12, capacitance], 85)
+
+
+def test_sampled_noise_refuses_kelvin_for_celsius():
+    with pytest.raises(noise.SpectrumError, match="temperature"):
+        noise.sampled_noise([0.5e-12], 358.15)
+
+
+def bench_files(folder, c_r=0.5e-12, c_s=0.5e-12):
     frequency, density = single_pole(100e-9, 3.6e6)
-    write_record(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": density})
-    write_record(tmp_path / "noise_op.dat", {"time": np.zeros(1), "v(vcm)": [0.93], "v(sum_p)": [0.93], "v(sum_n)": [0.93]})
-    noise.main([str(tmp_path)])
+    write_record(folder / "noise.dat", {"frequency": frequency, "onoise_spectrum": density})
+    write_record(folder / "noise_op.dat", {"time": np.zeros(1), "v(vcm)": [0.93], "v(sum_p)": [0.93], "v(sum_n)": [0.93]})
+    write_record(folder / "noise_cap.dat", {"frequency": [1e6], "c_r": [c_r], "c_s": [c_s]})
+
+
+def test_main_reads_bench_files(tmp_path, capsys):
+    bench_files(tmp_path)
+    noise.main([str(tmp_path)], {"SIGNOFF_TEMP": "85"})
     printed = capsys.readouterr().out
     value = float(printed.split("cds_noise_mv =")[1])
-    assert value == pytest.approx(exact(100e-9, 3.6e6) * 1e3, rel=0.01)
+    expected = np.hypot(exact(100e-9, 3.6e6), 99.42e-6 * np.sqrt(2))
+    assert value == pytest.approx(expected * 1e3, rel=0.01)
+
+
+def test_main_counts_both_sample_capacitors(tmp_path, capsys):
+    bench_files(tmp_path, c_s=1e-15)
+    noise.main([str(tmp_path)], {"SIGNOFF_TEMP": "85"})
+    value = float(capsys.readouterr().out.split("cds_noise_mv =")[1])
+    assert value > 2.0
+
+
+def test_main_without_temperature_fails(tmp_path):
+    bench_files(tmp_path)
+    with pytest.raises(noise.SpectrumError, match="SIGNOFF_TEMP"):
+        noise.main([str(tmp_path)], {})
+
+
+def test_main_without_capacitance_record_fails(tmp_path):
+    bench_files(tmp_path)
+    (tmp_path / "noise_cap.dat").unlink()
+    with pytest.raises(waves.RecordError):
+        noise.main([str(tmp_path)], {"SIGNOFF_TEMP": "85"})
 
 
 def test_main_without_operating_point_fails(tmp_path):
