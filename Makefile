@@ -4,15 +4,27 @@
 CONFIG   := signoff/gaucorr.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 COSIM    := build/cosim/gaucorr_sequencer_cosim.vvp
 BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
 DESIGN   := ota_gain ota_loop cell_ron cds_switch bias_op bias_startup cosim_smoke
 CORNERS  := tt slow_cold fast_hot
 
-.PHONY: all check test signoff decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps
+# bench posts run python3 from the project's own environment
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all check test signoff decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings
 
 all: $(COSIM)
+
+# ----------------------------------------------------------------------
+# python environment
+# ----------------------------------------------------------------------
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------
 # logic for co-simulation
@@ -26,10 +38,10 @@ $(COSIM): rtl/gaucorr_sequencer.sv benches/cosim/gaucorr_sequencer_cosim.sv
 # ----------------------------------------------------------------------
 check: all test signoff
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(VENV)/ready
 	@echo "open items (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
@@ -37,23 +49,23 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-budget:
+budget: $(VENV)/ready
 	$(PYTHON) -m gaucorr.budget
 
 # ----------------------------------------------------------------------
 # one bench at one corner
 # ----------------------------------------------------------------------
-$(BENCHES) $(DESIGN): all
+$(BENCHES) $(DESIGN): all $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-decode: all
+decode: all $(VENV)/ready
 	signoff sim $(CONFIG) frames --corner $(CORNER)
 	$(PYTHON) -m gaucorr.frames build/signoff/gaucorr.sim.frames/spec/frames/$(CORNER)
 
 # ----------------------------------------------------------------------
 # design benches at every corner, outside CI
 # ----------------------------------------------------------------------
-sweeps: all
+sweeps: all $(VENV)/ready
 	mkdir -p build
 	for bench in $(DESIGN); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done | tee build/sweeps.log
@@ -61,6 +73,6 @@ sweeps: all
 # ----------------------------------------------------------------------
 # datasheet table and plots from the last sign-off run
 # ----------------------------------------------------------------------
-datasheet:
+datasheet: $(VENV)/ready
 	$(PYTHON) -m gaucorr.results build/signoff/gaucorr/spec/values.csv
 	$(PYTHON) -m gaucorr.plots build/signoff/gaucorr/spec

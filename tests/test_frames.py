@@ -72,6 +72,36 @@ def test_reversed_code_order_fails_the_limit():
     assert result["decode_error_pct"] > 2.0
 
 
+def compressed(values, share):
+    """Chip values of a channel whose gain falls by share at 0.5 V."""
+    return values * (1 - share * (values / 0.5) ** 2)
+
+
+def test_swing_frames_reach_ten_cells_both_ways():
+    charge = codes.matrix().T @ np.array([frames.currents(frame) for frame in ("ten", "mixed")]).T / frames.FULL_SCALE
+    assert charge[:, 0].max() == pytest.approx(10.0)
+    assert charge[frames.SWUNG_CHIP, 1] == pytest.approx(-(10 - 21 / 16))
+    assert frames.currents("ten").sum() == pytest.approx(10 * frames.FULL_SCALE)
+
+
+def test_gain_compression_shows_in_the_ten_cell_frame():
+    values = chip_values()
+    mild = frames.figures(decoded_plan(compressed(values, 0.02)))
+    assert mild["error_ten_pct"] > 3 * mild["error_unequal_pct"]
+    assert mild["decode_error_pct"] == pytest.approx(max(mild[f"error_{frame}_pct"] for frame in frames.JUDGED))
+    assert mild["decode_error_pct"] > 0.3
+
+
+@pytest.mark.parametrize("worse", ["ten", "mixed"])
+def test_worst_judged_frame_is_the_figure_in_either_order(worse):
+    values = chip_values(gain=GAIN / 16)
+    index = frames.FRAMES.index(worse)
+    values[index * 16:(index + 1) * 16] *= 1.01
+    result = frames.figures(decoded_plan(values))
+    assert result["decode_error_pct"] == pytest.approx(result[f"error_{worse}_pct"])
+    assert result["decode_error_pct"] > 0.3
+
+
 def test_gain_error_removed_by_normalisation():
     result = frames.figures(decoded_plan(chip_values(gain=2 * GAIN)))
     assert result["decode_error_pct"] < 1e-9

@@ -8,64 +8,96 @@ from conftest import write_record
 from gaucorr import supply, waves
 
 
-def ac_record(positive, negative, supply_tone=1.0):
-    frequency = np.logspace(4, 8, 81)
+def ac_record(held, supply_tone=1.0):
+    frequency = np.logspace(5, 7, 41)
     record = {"frequency": frequency}
-    for name, value in (("vdd", supply_tone), ("ctia_p", positive), ("ctia_n", negative)):
+    for name, value in (("vdd", supply_tone), ("held", held)):
         record[f"re_{name}"] = np.full_like(frequency, complex(value).real)
         record[f"im_{name}"] = np.full_like(frequency, complex(value).imag)
     return record
 
 
+def operating_point(swing=0.39, vcm=0.93, sum_offset=0.0):
+    return {"time": np.zeros(1), "v(vcm)": [vcm], "v(sum_p)": [vcm + sum_offset], "v(sum_n)": [vcm + sum_offset],
+            "v(ctia_p)": [vcm + swing], "v(ctia_n)": [vcm - swing]}
+
+
+def bench_files(folder, high=0.01, low=0.01, **point):
+    for side, held in (("high", high), ("low", low)):
+        write_record(folder / f"psrr_{side}.dat", ac_record(held))
+        write_record(folder / f"psrr_op_{side}.dat", operating_point(**point))
+
+
 def test_known_rejection():
-    assert supply.rejection_db(ac_record(0.005, -0.005)) == pytest.approx(40.0, abs=1e-9)
+    assert supply.rejection_db(ac_record(0.01)) == pytest.approx(40.0, abs=1e-9)
 
 
 def test_factor_of_two_moves_six_db():
-    assert supply.rejection_db(ac_record(0.01, -0.01)) == pytest.approx(40.0 - 6.0206, abs=1e-3)
+    assert supply.rejection_db(ac_record(0.02)) == pytest.approx(40.0 - 6.0206, abs=1e-3)
 
 
-def test_common_mode_tone_does_not_count():
-    assert supply.rejection_db(ac_record(0.3 + 0.001, 0.3 - 0.001)) == pytest.approx(53.98, abs=0.01)
+def test_sign_and_phase_of_the_tone_do_not_count():
+    assert supply.rejection_db(ac_record(-0.01)) == pytest.approx(40.0, abs=1e-9)
+    assert supply.rejection_db(ac_record(0.01j)) == pytest.approx(40.0, abs=1e-9)
+    assert supply.rejection_db(ac_record(0.006 + 0.008j)) == pytest.approx(40.0, abs=1e-9)
 
 
-def test_swapped_output_sign_gives_same_rejection():
-    assert supply.rejection_db(ac_record(-0.005, 0.005)) == pytest.approx(40.0, abs=1e-9)
-
-
-def test_phase_counts():
-    assert supply.rejection_db(ac_record(0.005j, -0.005j)) == pytest.approx(40.0, abs=1e-9)
-    assert supply.rejection_db(ac_record(0.005j, 0.005)) == pytest.approx(43.01, abs=0.01)
+def test_supply_tone_scales_the_answer():
+    assert supply.rejection_db(ac_record(0.01, supply_tone=0.5)) == pytest.approx(40.0 - 6.0206, abs=1e-3)
 
 
 def test_only_the_tone_frequency_is_read():
-    record = ac_record(0.005, -0.005)
-    record["re_ctia_p"] = np.where(record["frequency"] > 2e6, 0.5, record["re_ctia_p"])
+    record = ac_record(0.01)
+    record["re_held"] = np.where(record["frequency"] > 2e6, 0.5, record["re_held"])
     assert supply.rejection_db(record) == pytest.approx(40.0, abs=1e-6)
 
 
 def test_tone_outside_record_fails():
-    record = ac_record(0.005, -0.005)
     with pytest.raises(supply.RejectionError, match="spans"):
-        supply.rejection_db(record, 1e9)
+        supply.rejection_db(ac_record(0.01), 1e9)
 
 
 def test_exactly_zero_output_fails():
     with pytest.raises(supply.RejectionError):
-        supply.rejection_db(ac_record(0.0, 0.0))
+        supply.rejection_db(ac_record(0.0))
+
+
+@pytest.mark.parametrize("high, low", [(0.01, 0.001), (0.001, 0.01)])
+def test_worse_side_counts_in_either_order(tmp_path, capsys, high, low):
+    bench_files(tmp_path, high=high, low=low)
+    supply.main([str(tmp_path)])
+    assert "rejection_db = 40\n" in capsys.readouterr().out
+
+
+def test_outputs_not_swung_fail(tmp_path):
+    bench_files(tmp_path, swing=0.0)
+    with pytest.raises(supply.RejectionError, match="apart"):
+        supply.main([str(tmp_path)])
+
+
+def test_half_the_swing_fails(tmp_path):
+    bench_files(tmp_path, swing=0.195)
+    with pytest.raises(supply.RejectionError, match="apart"):
+        supply.main([str(tmp_path)])
+
+
+def test_summing_node_off_vcm_fails(tmp_path):
+    bench_files(tmp_path, sum_offset=-0.06)
+    with pytest.raises(Exception, match="off vcm"):
+        supply.main([str(tmp_path)])
 
 
 def test_main_needs_every_part(tmp_path):
-    record = ac_record(0.005, -0.005)
-    del record["im_ctia_n"]
-    write_record(tmp_path / "psrr.dat", record)
-    write_record(tmp_path / "psrr_op.dat", {"time": np.zeros(1), "v(vcm)": [0.93], "v(sum_p)": [0.93], "v(sum_n)": [0.93]})
+    bench_files(tmp_path)
+    record = ac_record(0.01)
+    del record["im_held"]
+    write_record(tmp_path / "psrr_low.dat", record)
     with pytest.raises(waves.RecordError, match="lacks"):
         supply.main([str(tmp_path)])
 
 
-def test_main_prints_rejection(tmp_path, capsys):
-    write_record(tmp_path / "psrr.dat", ac_record(0.005, -0.005))
-    write_record(tmp_path / "psrr_op.dat", {"time": np.zeros(1), "v(vcm)": [0.93], "v(sum_p)": [0.93], "v(sum_n)": [0.93]})
-    supply.main([str(tmp_path)])
-    assert "rejection_db = 40" in capsys.readouterr().out
+def test_main_needs_both_sides(tmp_path):
+    bench_files(tmp_path)
+    (tmp_path / "psrr_op_low.dat").unlink()
+    with pytest.raises(waves.RecordError):
+        supply.main([str(tmp_path)])
