@@ -47,7 +47,6 @@ CUTS = {
 
 # minimum area (um2)
 AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
-WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 
 MODELS = {
     "nfet_01v8":        "sky130_fd_pr__nfet_01v8",
@@ -117,11 +116,12 @@ class Canvas:
                 self.box(cut, db.Box(x, y, x + size, y + size))
         return db.Box(x0, y0, x0 + span_x, y0 + span_y)
 
-    def via(self, x, y, below, above, width=0.0, height=0.0, along=None):
+    def via(self, x, y, below, above, width=0.0, height=0.0, along=None, stretch=None):
         """A via stack centred at (x, y) um, its cut arrays filling width by height, with pads on every metal.
 
         along ("x" or "y") keeps the pads narrow across that direction, for a
-        via on a minimum-width wire or between close neighbours.
+        via on a minimum-width wire or between close neighbours. Pads short of
+        a metal's minimum area grow in the stretch direction (default along).
         """
         low, high = METALS.index(below), METALS.index(above)
         centre = db.Point(nm(x), nm(y))
@@ -134,7 +134,7 @@ class Canvas:
             for name, (small, large) in ((metal, CUTS[metal][3]), (upper, CUTS[metal][4])):
                 grow_x, grow_y = (large, small) if along == "x" else (small, large) if along == "y" else (large, large)
                 pad = array.enlarged(nm(grow_x), nm(grow_y))
-                self.box(name, _at_least(pad, AREA[name], along))
+                self.box(name, _at_least(pad, AREA[name], stretch or along))
         return region
 
     def port(self, name, box, text):
@@ -359,12 +359,12 @@ def row(canvas, devices, x, y, mirrors=None, gap=0.4):
         origin = left + (outline.right if mirror else -outline.left)
         placed.append(place(canvas, device, origin / 1000, y, mirror))
         if index:
-            _bridge(canvas, placed[-2], placed[-1])
+            bridge(canvas, placed[-2], placed[-1])
         left = (placed[-1].trans * outline).right + nm(gap)
     return placed
 
 
-def _bridge(canvas, first, second):
+def bridge(canvas, first, second):
     well = db.Region(first.device.cell.begin_shapes_rec(canvas.layer("nwell"))).transformed(first.trans)
     if not well.is_empty():
         one, two = first.trans * first.device.cell.bbox(), second.trans * second.device.cell.bbox()
@@ -401,7 +401,7 @@ def gate_bar(canvas, placed, side="top", up_to=None):
                  max(box.right for box in pads), max(box.top for box in pads))
     canvas.box("met1", bar)
     if up_to:
-        canvas.via(bar.center().x / 1000, bar.center().y / 1000, "met1", up_to, along="x")
+        canvas.via(bar.center().x / 1000, bar.center().y / 1000, "met1", up_to, along="x", stretch="y")
     return bar
 
 
