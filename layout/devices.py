@@ -434,9 +434,6 @@ def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.
     widths = [dummy] + [unit] * len(columns) + [dummy]
     heights = [dummy] + [unit] * rows + [dummy]
     cells = {(w, h): kit.mim(w, h) for w in set(widths) for h in set(heights)}
-    sample = cells[(unit, unit)]
-    margin_x = sample["plate"].width() - sample["capm"].width()  # met3 beyond capm, mostly the bottom strip
-    margin_y = sample["plate"].height() - sample["capm"].height()
     space = nm(1.6)
     grid = {}
     left = nm(x)
