@@ -10,6 +10,9 @@ COSIM    := build/cosim/gaucorr_sequencer_cosim.vvp
 BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
 DESIGN   := ota_gain ota_loop cell_ron cds_switch bias_op bias_startup cosim_smoke
 CORNERS  := tt slow_cold fast_hot
+CROSSING := benches/crossings.toml
+CROSSED  := cell_ron ota_gain cmfb_stb cds_switch bias_op ctia_stb psrr
+CROSSES  := ss_cold_low_vdd ff_hot_low_vdd ss_passives_low ff_passives_high ss_hot_low_vdd
 
 # bench posts run python3 from the project's own environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -69,6 +72,12 @@ sweeps: all $(VENV)/ready
 	mkdir -p build
 	for bench in $(DESIGN); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done | tee build/sweeps.log
+
+# each block's shortest bench at the crossings of the ranges
+crossings: all $(VENV)/ready
+	mkdir -p build
+	for bench in $(CROSSED); do for corner in $(CROSSES); do \
+	    signoff sim $(CROSSING) $$bench --corner $$corner; done; done | tee build/crossings.log
 
 # ----------------------------------------------------------------------
 # datasheet table and plots from the last sign-off run

@@ -97,26 +97,53 @@ xe      vdd_e  iref_e  out_pe out_ne  idle_channel
 .ic v(out_pc)={vdd} v(out_nc)={vdd} v(xc.xch.bus_p)={vdd} v(xc.xch.bus_n)={vdd}
 .ic v(out_pd)=0 v(out_nd)=0 v(xd.xch.bus_p)=0 v(xd.xch.bus_n)=0
 
-* Settled means the output common mode within 10 mV of its final value
-* and the outputs within 10 mV of each other, for good.
+* Settled means, for good: the output common mode within 10 mV of the
+* intended vcm (13/25 of the final VDD), the outputs within 10 mV of each
+* other, and both reference branches of the bias within 0.2 uA of the
+* 10 uA reference current. A case that never settles, or whose measure
+* fails, prints no settle_us, so the row has no figure.
+
 .control
 set num_threads=1
-save out_pa out_na out_pb out_nb out_pc out_nc out_pd out_nd out_pe out_ne
+set cases = ( a b c d e )
+set saved = ""
+foreach case $cases
+  set saved = ( $saved out_p$case out_n$case @m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] @m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id] )
+end
+save $saved
 tran 20n 60u uic
+
+let target = 13 / 25 * @vc[dc]
 let worst = 0
-foreach case a b c d e
+let complete = 1
+foreach case $cases
   let cm = (v(out_p$case) + v(out_n$case)) / 2
-  let diff = abs(v(out_p$case) - v(out_n$case))
-  let drift = abs(cm - cm[length(cm) - 1])
-  let error = (drift + diff + abs(drift - diff)) / 2
-  meas tran settle_$case when error=0.01 cross=LAST
+  let off_cm = abs(cm - target) / 0.01
+  let off_diff = abs(v(out_p$case) - v(out_n$case)) / 0.01
+  let off_n = abs(@m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] - 10u) / 0.2u
+  let off_p = abs(@m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id] - 10u) / 0.2u
+  let off_out = (off_cm + off_diff + abs(off_cm - off_diff)) / 2
+  let off_bias = (off_n + off_p + abs(off_n - off_p)) / 2
+  let error = (off_out + off_bias + abs(off_out - off_bias)) / 2
+  let final = error[length(error) - 1]
+  let cm_mv = 1000 * (cm[length(cm) - 1] - target)
+  echo "* case $case: common mode $&cm_mv mV from vcm at the end, error $&final of its bound"
+  let settle_$case = -1
+  meas tran settle_$case when error=1 fall=LAST
   let settled = settle_$case * 1e6
-  echo "settle_{$case}_us = $&settled"
-  if settled > worst
-    let worst = settled
+  if final >= 1 | settled < 0
+    echo "* case $case never settles"
+    let complete = 0
+  else
+    echo "settle_{$case}_us = $&settled"
+    if settled > worst
+      let worst = settled
+    end
   end
 end
-echo "settle_us = $&worst"
+if complete > 0
+  echo "settle_us = $&worst"
+end
 quit
 .endc
 .end
