@@ -64,10 +64,10 @@ echo "margin_vcm_deg = $&margin_vcm"
 set value_vcm = "$&margin_vcm"
 
 * ----------------------------------------------------------------------
-* outputs held 0.5 V either side of vcm
+* outputs held 0.5 V either side of vcm, 50 nA through the 10 MOhm paths
 * ----------------------------------------------------------------------
-alter iswing_p dc=5n
-alter iswing_n dc=5n
+alter iswing_p dc=50n
+alter iswing_n dc=50n
 alter iout_p acmag=0
 alter iout_n acmag=0
 alter vout_p acmag=1

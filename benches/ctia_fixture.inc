@@ -4,9 +4,11 @@
 * The channel as wired in gaucorr_channel and gaucorr_ctia, with the
 * OTA gates reached through the probe sources vinj_p and vinj_n, its
 * outputs through vout_p and vout_n, and a
-* 100 MOhm noiseless DC path across each Cf, so the integrating phase has
-* an operating point; its pole sits near 1 kHz, where the CDS weight is
-* under 1e-4. Logic inputs hold chip 0 (code 8777 hex).
+* 10 MOhm noiseless DC path across each Cf, so the integrating phase has
+* an operating point. Its pole sits near 10 kHz, where the CDS weight is
+* 3e-3, and the leakage of the cells and gates at 85 C moves the summing
+* nodes under 2 mV off the outputs through it (18 mV with 100 MOhm).
+* Logic inputs hold chip 0 (code 8777 hex).
 
 .param vdd_ac    = 0
 .param inj_ac    = 0
