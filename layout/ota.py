@@ -23,10 +23,9 @@ MOS = {
     "sink_out": ("nfet_01v8",      8.0,  1.0,   6),   # 1     xsnk_p/n   w=48
 }
 
-# resistors, l in um
+# level-shift resistor, l in um
 SHIFT_L        = 8.0   # xcb_shift l=40 as five segments in series
 SHIFT_SEGMENTS = 5     # odd, so the ends leave on opposite sides
-ZERO_L         = 1.5   # xrz_p/n
 
 # Miller capacitors, eight units a side in columns p n n p: 2116 um2 a side, xcc_p/n w=l=46
 CC_UNIT    = 16.265
@@ -37,6 +36,7 @@ CC_COLUMNS = ["p", "n", "n", "p"]
 TRACK  = 0.4   # met2 track width
 PITCH  = 1.0   # track pitch
 STUB   = 0.4   # met3 stub width
+RISER  = 0.5   # met4 width from the Miller bottom plates to the cascode nodes
 MARGIN = 1.2   # channel edge to row
 GAP    = 0.4   # ring to ring in a row
 
@@ -135,7 +135,6 @@ def draw(canvas, kit):
     mos = {name: kit.mos(model, w, l, nf) for name, (model, w, l, nf) in MOS.items()}
     dummy = kit.mos(MOS["input"][0], MOS["input"][1], MOS["input"][2], 1)
     shift = kit.resistor(SHIFT_L)
-    zero = kit.resistor(ZERO_L)
     quarter = {name: value[1] / 4 for name, value in MOS.items()}
 
     # rows and channels, bottom up
@@ -151,8 +150,7 @@ def draw(canvas, kit):
     c1 = Channel(canvas, r2_y + height(r2_devices) / 2, ["vcas", "gate", "out"])
     r1_y = c1.top + height(r1_devices) / 2
     c0 = Channel(canvas, r1_y + height(r1_devices) / 2, ["vbp"])
-    rz_y = c0.top + height([zero]) / 2
-    buses_y = rz_y + height([zero]) / 2 + MARGIN
+    buses_y = c0.top + MARGIN
 
     unit = mos["input"]
     r3 = symmetric_row(canvas, [mos["tail"], dummy, unit, unit, unit, unit], [], r3_y)
@@ -160,11 +158,10 @@ def draw(canvas, kit):
     r1 = symmetric_row(canvas, [mos["driver"], mos["load"]], [mos["cb_src"]], r1_y)
     rs = symmetric_row(canvas, [], [shift] * SHIFT_SEGMENTS, rs_y)
     half = max(um(r3[-1]["tap"].right), um(r1[-1]["tap"].right)) + 3.0
-    rz = [d.place(canvas, zero, -half, rz_y, True), d.place(canvas, zero, half, rz_y)]
 
-    # Miller capacitor array, its bottom-plate buses just above the zero resistors
+    # Miller capacitor array, its bottom-plate buses just above the driver row
     array = canvas.layout.create_cell(canvas.cell.name + "_cc")
-    columns = [("out_" + side, "comp_" + side) for side in CC_COLUMNS]
+    columns = [("out_" + side, "casc_" + side) for side in CC_COLUMNS]
     buses = d.mim_array(d.Canvas(canvas.layout, array), kit, CC_UNIT, columns, CC_ROWS, 0, 0)
     outline = array.bbox()
     move = db.Trans(-outline.center().x, d.nm(buses_y) - outline.bottom)
@@ -174,6 +171,7 @@ def draw(canvas, kit):
     right_edge = -left_edge
     out_x = {"p": left_edge + 1.0, "n": right_edge - 1.0}
     spine_x = left_edge + 2.5
+    drop_x = {"p": -(half - 2.0), "n": half - 2.0}
 
     # ------------------------------------------------------------------
     # Input row: tail, dummy, A B B A A B B A, dummy, tail
@@ -247,7 +245,7 @@ def draw(canvas, kit):
     vbp_points.append(gate(canvas, source, "top"))
 
     # ------------------------------------------------------------------
-    # Level-shift resistor in series, and the zero resistors
+    # Level-shift resistor in series
     # ------------------------------------------------------------------
     heads = [placed["ends"] for placed in rs]
     for index in range(len(rs) - 1):
@@ -260,12 +258,6 @@ def draw(canvas, kit):
     first, last = heads[0][1], heads[-1][0]
     mid_points.append(lift(canvas, um(first.center().x), um(first.center().y), "met1"))
     link = lift(canvas, um(last.center().x), um(last.center().y), "met1")
-
-    comp = {}
-    for side, placed in zip("pn", rz):
-        low, high = placed["ends"]
-        gate_points[side].append(lift(canvas, um(low.center().x), um(low.center().y), "met1"))
-        comp[side] = (um(high.center().x), um(high.center().y))
 
     # ------------------------------------------------------------------
     # Channels
@@ -280,8 +272,8 @@ def draw(canvas, kit):
     c2.join("vbn", vbn_points[2:], reach=[vbn_x])
     c4.join("in_p", inputs["p"], reach=[left_edge])
     c4.join("in_n", inputs["n"], reach=[right_edge])
-    c3.join("casc_p", casc["p"])
-    c3.join("casc_n", casc["n"])
+    c3.join("casc_p", casc["p"], reach=[drop_x["p"]])
+    c3.join("casc_n", casc["n"], reach=[drop_x["n"]])
     c2.join("cb_mid", mid_points)
     c2.join("cm_ctrl", cm_points, reach=[right_edge])
     c1.join("vcas", vcas_points)
@@ -300,11 +292,16 @@ def draw(canvas, kit):
         canvas.box("met3", reach)
         canvas.wire("met3", [(x, um(bus.center().y)), (x, c1.y("out"))], STUB)
         canvas.via(x, c1.y("out"), "met2", "met3", along="x", stretch="y")
-        x0, y0 = comp[side]
-        target = buses["comp_" + side]
-        canvas.via(x0, y0, "met1", "met4", along="y")
-        canvas.wire("met4", [(x0, y0), (x0, um(target.top) - 0.1)], 1.0)
-        canvas.cuts("met3", db.Box(d.nm(x0 - 0.5), target.bottom, d.nm(x0 + 0.5), target.top))
+
+    # Drop each bottom-plate bus on met4 just outside the rows to its cascode
+    # track. The drops are mirrored so that casc_p and casc_n carry equal loads.
+    for side in "pn":
+        x = drop_x[side]
+        bus = buses["casc_" + side]
+        level = c3.y("casc_" + side)
+        canvas.wire("met4", [(x, um(bus.top) - RISER / 2), (x, level)], RISER)
+        canvas.cuts("met3", db.Box(d.nm(x - RISER / 2), bus.bottom, d.nm(x + RISER / 2), bus.top))
+        canvas.via(x, level, "met2", "met4", along="x", stretch="y")
 
     # ------------------------------------------------------------------
     # Supplies: vss spine on the left, vdd to the right edge
@@ -313,10 +310,9 @@ def draw(canvas, kit):
     canvas.box("met3", db.Box(d.nm(spine_x - 0.5), dummy_bus.bottom, dummy_bus.left, dummy_bus.top))
     canvas.via(spine_x, um(dummy_bus.center().y), "met1", "met3", 0.6, 0.6)
     canvas.wire("met1", [(spine_x, um(dummy_bus.center().y)), (spine_x, r3_y)], 1.0)
-    for placed in (r3[0], rs[0], r2[0], rz[0]):
+    for placed in (r3[0], rs[0], r2[0]):
         frame = placed["frame"]
         canvas.wire("met1", [(spine_x, um(frame.center().y)), (um(frame.left) + 0.1, um(frame.center().y))], 1.0)
-    canvas.wire("met1", [(um(rz[0]["frame"].right) - 0.1, rz_y), (um(rz[1]["frame"].left) + 0.1, rz_y)], 1.0)
     canvas.wire("met1", [(um(r1[-1]["frame"].right) - 0.1, r1_y), (right_edge, r1_y)], 1.0)
 
     # ------------------------------------------------------------------
