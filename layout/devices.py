@@ -117,11 +117,12 @@ class Canvas:
                 self.box(cut, db.Box(x, y, x + size, y + size))
         return db.Box(x0, y0, x0 + span_x, y0 + span_y)
 
-    def via(self, x, y, below, above, width=0.0, height=0.0, along=None):
+    def via(self, x, y, below, above, width=0.0, height=0.0, along=None, stretch=None):
         """A via stack centred at (x, y) um, its cut arrays filling width by height, with pads on every metal.
 
         along ("x" or "y") keeps the pads narrow across that direction, for a
-        via on a minimum-width wire or between close neighbours.
+        via on a minimum-width wire or between close neighbours. Pads short of
+        a metal's minimum area grow in the stretch direction (default along).
         """
         low, high = METALS.index(below), METALS.index(above)
         centre = db.Point(nm(x), nm(y))
@@ -134,7 +135,7 @@ class Canvas:
             for name, (small, large) in ((metal, CUTS[metal][3]), (upper, CUTS[metal][4])):
                 grow_x, grow_y = (large, small) if along == "x" else (small, large) if along == "y" else (large, large)
                 pad = array.enlarged(nm(grow_x), nm(grow_y))
-                self.box(name, _at_least(pad, AREA[name], along))
+                self.box(name, _at_least(pad, AREA[name], stretch or along))
         return region
 
     def port(self, name, box, text):
@@ -232,6 +233,7 @@ class Kit:
         self.folder = pathlib.Path(folder or ROOT / "build" / "layout" / "devices")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = {}
+        self.devices = {}
 
     def _generate(self, model, params):
         words = [MODELS[model]] + [f"{key}{value}" for key, value in sorted(params.items())]
@@ -258,6 +260,9 @@ class Kit:
 
     def mos(self, model, w, l, nf=1, ring=True):
         """A MOSFET of nf fingers, each w wide, with its guard ring (the body tie) on met1."""
+        key = ("mos", model, w, l, nf, ring)
+        if key in self.devices:
+            return self.devices[key]
         cell = self._generate(model, {"w": w, "l": l, "nf": nf, "guard": int(ring)})
         inner = _shapes(self.layout, cell, "met1")
         for pad in inner:
@@ -272,16 +277,21 @@ class Kit:
         }
         if ring:
             terminals.update(_ring(self.layout, cell, frame))
-        return Device("mos", cell, terminals)
+        self.devices[key] = Device("mos", cell, terminals)
+        return self.devices[key]
 
     def resistor(self, l, ring=True):
         """A res_high_po_0p35 drawn vertically; "ends" are its bottom and top met1 heads."""
+        key = ("resistor", l, ring)
+        if key in self.devices:
+            return self.devices[key]
         cell = self._generate("res_high_po_0p35", {"l": l, "guard": int(ring)})
         terminals = {"ends": sorted(_shapes(self.layout, cell, "met1"), key=lambda box: box.bottom)}
         frame = _frame(self.layout, cell) if ring else None
         if ring:
             terminals.update(_ring(self.layout, cell, frame))
-        return Device("resistor", cell, terminals)
+        self.devices[key] = Device("resistor", cell, terminals)
+        return self.devices[key]
 
     def mim(self, w, l):
         """A cap_mim_m3_1; "top" is the met4 over the top plate, "bottom" the met4 strip on the bottom plate."""

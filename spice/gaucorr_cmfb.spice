@@ -30,14 +30,15 @@ xfol_rz    fol_cz   fol_out  vss           sky130_fd_pr__res_high_po_0p35 l=20  
 * tap = vcm + (out - vcm) / 5 keeps each sense pair within +/-0.12 V
 * for out - vcm of +/-0.6 V. No current flows at balance, and the
 * capacitors (1:4, like the resistors) keep the ratio flat beyond the
-* tap pole.
+* tap pole. Both have their top plates on the tap, so the bottom plates'
+* substrate capacitance loads out and vcm_copy rather than the tap.
 xrt_p      out_p    tap_p    vss           sky130_fd_pr__res_high_po_0p35 l=800                                ; 800 kOhm, 1 MOhm load on out_p
 xrb_p      tap_p    vcm_copy vss           sky130_fd_pr__res_high_po_0p35 l=200                                ; 200 kOhm
-xct_p      out_p    tap_p                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                 ; 100 fF
+xct_p      tap_p    out_p                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                 ; 100 fF, top plate on the tap
 xcb_p      tap_p    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                ; 400 fF
 xrt_n      out_n    tap_n    vss           sky130_fd_pr__res_high_po_0p35 l=800
 xrb_n      tap_n    vcm_copy vss           sky130_fd_pr__res_high_po_0p35 l=200
-xct_n      out_n    tap_n                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7
+xct_n      tap_n    out_n                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7
 xcb_n      tap_n    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ------------------------------------------------------------------
