@@ -232,6 +232,7 @@ class Kit:
         self.folder = pathlib.Path(folder or ROOT / "build" / "layout" / "devices")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = {}
+        self.devices = {}
 
     def _generate(self, model, params):
         words = [MODELS[model]] + [f"{key}{value}" for key, value in sorted(params.items())]
@@ -258,6 +259,9 @@ class Kit:
 
     def mos(self, model, w, l, nf=1, ring=True):
         """A MOSFET of nf fingers, each w wide, with its guard ring (the body tie) on met1."""
+        key = ("mos", model, w, l, nf, ring)
+        if key in self.devices:
+            return self.devices[key]
         cell = self._generate(model, {"w": w, "l": l, "nf": nf, "guard": int(ring)})
         inner = _shapes(self.layout, cell, "met1")
         for pad in inner:
@@ -272,16 +276,21 @@ class Kit:
         }
         if ring:
             terminals.update(_ring(self.layout, cell, frame))
-        return Device("mos", cell, terminals)
+        self.devices[key] = Device("mos", cell, terminals)
+        return self.devices[key]
 
     def resistor(self, l, ring=True):
         """A res_high_po_0p35 drawn vertically; "ends" are its bottom and top met1 heads."""
+        key = ("resistor", l, ring)
+        if key in self.devices:
+            return self.devices[key]
         cell = self._generate("res_high_po_0p35", {"l": l, "guard": int(ring)})
         terminals = {"ends": sorted(_shapes(self.layout, cell, "met1"), key=lambda box: box.bottom)}
         frame = _frame(self.layout, cell) if ring else None
         if ring:
             terminals.update(_ring(self.layout, cell, frame))
-        return Device("resistor", cell, terminals)
+        self.devices[key] = Device("resistor", cell, terminals)
+        return self.devices[key]
 
     def mim(self, w, l):
         """A cap_mim_m3_1; "top" is the met4 over the top plate, "bottom" the met4 strip on the bottom plate."""
