@@ -2,6 +2,8 @@
 # Makefile  build, benches and sign-off of the gaucorr channel
 # ----------------------------------------------------------------------
 CONFIG   := signoff/gaucorr.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 VENV     := build/venv
@@ -17,9 +19,9 @@ CROSSES  := ss_cold_low_vdd ff_hot_low_vdd ss_passives_low ff_passives_high ss_h
 # bench posts run python3 from the project's own environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings
+.PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings
 
-all: $(COSIM)
+all: $(COSIM) layout
 
 # ----------------------------------------------------------------------
 # python environment
@@ -37,6 +39,12 @@ $(COSIM): rtl/gaucorr_sequencer.sv benches/cosim/gaucorr_sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------
+# drawn core, GDS in build/layout
+# ----------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/gaucorr_core.py
+
+# ----------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------
 check: all test signoff
@@ -47,7 +55,8 @@ test: $(VENV)/ready
 signoff: all $(VENV)/ready
 	@echo "open items (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -11,7 +11,8 @@ gaucorr design review: findings and closure
 
 The channel plan was reviewed against its requirements before design
 work, and a second reading of the plan added two more cases (R1 and R2
-below). Each finding names a concrete failing case. The table below
+below). The first cut was then read once more against the
+specification, which added cases 12 to 16. Each finding names a concrete failing case. The table below
 gives each finding with its severity, the fix now in the design and the
 bench or run that covers it. A finding whose test is not built yet
 says so, and its part stands in signoff/pending. No limit was eased by
@@ -21,8 +22,9 @@ any fix.
 ==========
 
 The findings of the first review are numbered 1 to 11, those of the
-second reading R1 and R2, and those met during the first design cut D1
-to D3.
+second reading R1 and R2, those of the reading of the first cut 12 to
+16, and those met during the design D1 to D4. C1 records the choice of
+Cf against the specification's wording.
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +114,78 @@ to D3.
    * - 11
      - .noise and the integrating-phase AC runs have no operating point.
      - low
-     - A noiseless 100 MOhm DC path across each Cf in the bench only;
-       its pole near 1 kHz is where the CDS weight is below 1e-4. The
-       plan's 1 GOhm let gate and junction leakage move the summing
-       nodes up to 160 mV at 85 C.
+     - A noiseless 10 MOhm DC path across each Cf in the bench only;
+       its pole near 10 kHz is where the CDS weight is 3e-3. The plan's
+       1 GOhm let gate and junction leakage move the summing nodes up to
+       160 mV at 85 C, and 100 MOhm still 18 mV.
      - noise and psrr write the summing-node voltages, and their
-       measurements fail when either is more than 50 mV off vcm. Two
-       psrr samples at slow_cold fail this check through the CMFB's
-       common-mode error, listed in signoff/pending.
+       measurements fail when either is more than 50 mV off vcm. Every
+       psrr sample passes since the CMFB mend of case 12.
+   * - 12
+     - The psrr bench read ctia_p - ctia_n with both outputs at vcm.
+       The tone reaches the output common mode nearly unattenuated at
+       1 MHz, and with the outputs apart the sample gates' unequal
+       on-resistance turns it into a differential tone on C_S: 44.3 dB
+       at slow_cold with 0.39 V a side, before mismatch. Two samples
+       also failed the operating-point check through the CMFB error.
+     - high
+     - The bench reads the held CDS value (vs - vr) with the outputs
+       0.39 V a side, both signs. Miller capacitors return to the
+       cascode sources, so the outputs no longer follow VDD; C_R and
+       C_S float between the sides, so no common-mode current flows in
+       the gates; native cascodes equalise the CMFB sense-pair drains.
+       Failure notes 16 and 17 give the attempts.
+     - psrr at every corner with its 20 seeds, on the extracted leaves;
+       psrr_core on the whole extracted core in the gaucorr_ctia
+       configuration, where it is built (see signoff/pending).
+   * - 13
+     - The startup bench judged each case against its own final value,
+       and a failed measure kept the previous case's figure, so a
+       channel stuck at a rail passed.
+     - high
+     - Settled means the output common mode within 10 mV of 13/25 of
+       VDD, the outputs within 10 mV of each other and both bias
+       reference branches within 0.2 uA of 10 uA; a case that never
+       settles prints no figure.
+     - startup at every corner. A copy with one output held at ground
+       gave no figure (failure note 18).
+   * - 14
+     - The full, settle and unequal frames peak at four cells a chip, so
+       the gain normalisation and the judged frames share a small swing.
+     - medium
+     - Frame ten lights the ten majority cells of chip 0, frame mixed
+       those of chip 3 (the other sign) with the six others at 1/16 to
+       6/16 of full scale. decode_error is the worst of the unequal,
+       ten and mixed frames.
+     - frames at every corner and at ff, 85 C, 1.62 V with res and cap
+       low (make crossings); tests/test_frames.py shows a gain
+       compression in the ten-cell frame.
+   * - 15
+     - The noise bench read .noise at the OTA outputs and left out the
+       sampled kT/C of C_R and C_S.
+     - low
+     - The bench measures the held differential capacitance of C_R and
+       C_S at the corner and adds kT/C of each at the deck's 85 C.
+     - noise at every corner; tests/test_noise.py checks the kT/C term
+       against 99.4 uV for 0.5 pF at 85 C.
+   * - 16
+     - An asynchronous logic reset in mid-chip raises ctia_rst, drops
+       shs and changes the codes at once, so reset and sample overlap
+       after the drivers.
+     - low
+     - Left to the sequencer's self-checking bench, which is not built
+       yet.
+     - Not built yet: listed in signoff/pending.
+   * - C1
+     - The specification asks Cf near 1.2 pF or less for the SNR row;
+       Cf is 1.6 pF, because 1.2 pF would need 1.33 V of differential
+       swing at full scale.
+     - note
+     - None. With the noise bench's 0.47 to 0.51 mV after CDS, the
+       decoded SNR is 20 log(full scale / (noise / 4)): 51.6 dB at
+       slow_cold (Cf at cap high), 52.5 dB at tt and 53.3 dB at
+       fast_hot, against 46 dB binding and 52 dB stretch.
+     - snr row of the model, not built yet (signoff/pending).
    * - R1
      - With every cell at 50 nA, chip 0 plus the reset pedestal moves
        each output 0.54 to 0.64 V at 1.62 V and low Cf, beyond the
@@ -155,3 +221,10 @@ to D3.
      - medium
      - inv_8 drivers on shr and shs, so the half-width dummies cancel.
      - frames at every corner; cds_switch, run outside CI.
+   * - D4
+     - Miller capacitors on the cascode sources raised the noise after
+       CDS at 85 C from 0.378 to 0.483 mV at tt.
+     - low
+     - Accepted for 15 dB of supply rejection; the noise row holds with
+       0.29 mV to spare.
+     - noise at every corner.

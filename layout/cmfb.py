@@ -26,7 +26,7 @@ RES = {
     "bottom":   (50.0,    4),          # xrb_p/n l=200
     "comp":     (20.0,    6),          # xrc l=120
     "short":    (20.0,    1),          # xdeg_*, xfol_rz l=20
-    "mirror":   (19.3,    1),          # xmdeg_in/out l=19.3
+    "mirror":   (14.5,    1),          # xmdeg_in/out l=14.5
 }
 
 # capacitors: attenuator units of 49 um2 (xct one, xcb four), xcc as three

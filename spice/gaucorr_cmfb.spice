@@ -77,12 +77,12 @@ xcas_s     cm_ctrl  cm_ctrl  sdrn     vss  sky130_fd_pr__nfet_03v3_nvt w=4  l=0.
 xcas_r     ref_drn  cm_ctrl  rdrn     vss  sky130_fd_pr__nfet_03v3_nvt w=4  l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * W/L of 4 keeps the diode above the reference cascode at slow_cold,
-* and 20 kOhm source resistors (0.1 V) cut the mirror's share of the
+* and 15 kOhm source resistors (75 mV) cut the mirror's share of the
 * mismatch.
 xmir_in    ref_drn  ref_drn  mdeg_in  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmir_out   cm_ctrl  ref_drn  mdeg_out vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmdeg_in   vdd      mdeg_in  vss           sky130_fd_pr__res_high_po_0p35 l=19.3                               ; 20 kOhm
-xmdeg_out  vdd      mdeg_out vss           sky130_fd_pr__res_high_po_0p35 l=19.3
+xmdeg_in   vdd      mdeg_in  vss           sky130_fd_pr__res_high_po_0p35 l=14.5                               ; 15 kOhm
+xmdeg_out  vdd      mdeg_out vss           sky130_fd_pr__res_high_po_0p35 l=14.5
 
 * ------------------------------------------------------------------
 * Loop compensation
