@@ -15,6 +15,7 @@ GRID = 5  # nm
 # ----------------------------------------------------------------------
 LAYERS = {
     "nwell":    (64, 20),
+    "hvi":      (75, 20),
     "diff":     (65, 20),
     "tap":      (65, 44),
     "poly":     (66, 20),
@@ -421,7 +422,8 @@ def odd(device):
 # ----------------------------------------------------------------------
 # Unit capacitor arrays
 # ----------------------------------------------------------------------
-def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.5):
+def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.5, sides=None, mirror_left=False,
+              order=None):
     """Columns of unit MIM capacitors within a ring of dummies, its lower left corner at (x, y) um.
 
     columns lists one (top net, bottom net) a column. Each column's top plates
@@ -429,7 +431,14 @@ def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.
     Dummies short their plates: those of the top row to the column's top net,
     of the bottom row to its bottom net, and the side columns to the last net
     of the bottom buses, which is returned as "dummy".
-    Returns {net: met3 bus box (dbu)}.
+    Returns {net: met3 bus box (dbu)}. A net may be a top net of some columns
+    and a bottom net of others (floating capacitors); it then has a bus on each
+    side, the returned one is the lower, and sides, when given a dict, gets
+    {(net, "top"): box, (net, "bottom"): box} for every bus.
+    mirror_left draws the left half of the columns mirrored, bottom-plate strip
+    on the left, so that the array is its own mirror image. order, a dict with
+    "top" and "bottom" lists of nets, sets the buses' order outward from the
+    array (by default the columns' order).
     """
     widths = [dummy] + [unit] * len(columns) + [dummy]
     heights = [dummy] + [unit] * rows + [dummy]
@@ -444,30 +453,38 @@ def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.
         bottom = nm(y)
         for j, height in enumerate(heights):
             device = cells[(width, height)]
-            origin = (left - device["plate"].left, bottom - device["plate"].bottom)
-            grid[i, j] = place(canvas, device, origin[0] / 1000, origin[1] / 1000)
+            flip = mirror_left and 2 * i < len(widths)
+            origin = (left + device["plate"].right if flip else left - device["plate"].left, bottom - device["plate"].bottom)
+            grid[i, j] = place(canvas, device, origin[0] / 1000, origin[1] / 1000, flip)
             bottom += device["plate"].height() + space
         left += cells[(width, unit)]["plate"].width() + nm(1.2)  # capm.11: 1.34 from unrelated met3
     columns = [None] + list(columns) + [None]
-    top_nets = list(dict.fromkeys(pair[0] for pair in columns if pair))
-    bottom_nets = list(dict.fromkeys(pair[1] for pair in columns if pair)) + ["dummy"]
+    order = order or {}
+    top_nets = list(dict.fromkeys(list(order.get("top", [])) + [pair[0] for pair in columns if pair]))
+    bottom_nets = list(dict.fromkeys(list(order.get("bottom", [])) + [pair[1] for pair in columns if pair])) + ["dummy"]
     last = len(heights) - 1
     array = grid[0, 0]["plate"] + grid[len(widths) - 1, last]["plate"]
-    buses = {}
+    upper, lower = {}, {}
     pitch = nm(bus + gap)
     for k, net in enumerate(top_nets):
         base = array.top + nm(gap) + k * pitch
-        buses[net] = canvas.box("met3", db.Box(array.left, base, array.right, base + nm(bus)))
+        upper[net] = canvas.box("met3", db.Box(array.left, base, array.right, base + nm(bus)))
     for k, net in enumerate(bottom_nets):
         top = array.bottom - nm(gap) - k * pitch
-        buses[net] = canvas.box("met3", db.Box(array.left, top - nm(bus), array.right, top))
+        lower[net] = canvas.box("met3", db.Box(array.left, top - nm(bus), array.right, top))
+    buses = {**upper, **lower}
+    if sides is not None:
+        sides.update({(net, "top"): box for net, box in upper.items()})
+        sides.update({(net, "bottom"): box for net, box in lower.items()})
     for i, pair in enumerate(columns):
         for j in range(len(heights)):
             unit_here, above = grid[i, j], grid.get((i, j + 1))
             shorted = pair is None or j in (0, last)
             if shorted:
                 middle = unit_here["bottom"].center().y
-                bridge = db.Box(unit_here["top"].right, middle - nm(0.5), unit_here["bottom"].left, middle + nm(0.5))
+                plate, strip = unit_here["top"], unit_here["bottom"]
+                inner = (plate.right, strip.left) if plate.left < strip.left else (strip.right, plate.left)
+                bridge = db.Box(inner[0], middle - nm(0.5), inner[1], middle + nm(0.5))
                 canvas.box("met4", bridge)
             if above is None:
                 continue
@@ -480,17 +497,17 @@ def mim_array(canvas, kit, unit, columns, rows, x, y, dummy=4.0, bus=1.0, gap=1.
                 canvas.box("met4", db.Box(unit_here["top"].left + nm(1.0), unit_here["top"].top, unit_here["top"].right - nm(1.0), above["top"].bottom))
         lowest, highest = grid[i, 0], grid[i, last]
         if pair is None:
-            target = buses["dummy"]
+            target = lower["dummy"]
             drop = lowest["bottom"]
             canvas.box("met4", db.Box(drop.left, target.bottom, drop.right, drop.bottom))
             _land(canvas, drop.left, drop.right, target)
             continue
-        target = buses[pair[0]]
+        target = upper[pair[0]]
         rise = highest["top"]
         stem = db.Box(rise.center().x - nm(bus) // 2, rise.top, rise.center().x + nm(bus) // 2, target.top)
         canvas.box("met4", stem)
         _land(canvas, stem.left, stem.right, target)
-        target = buses[pair[1]]
+        target = lower[pair[1]]
         drop = lowest["bottom"]
         canvas.box("met4", db.Box(drop.left, target.bottom, drop.right, drop.bottom))
         _land(canvas, drop.left, drop.right, target)

@@ -129,21 +129,4 @@ xcs_3        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 xcs_4        vs_p       vs_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 xcs_5        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
-* ------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------
-
-cw_ctia_p    ctia_p     vss        30f    ; 150 um of met2 across the capacitor arrays
-cw_ctia_n    ctia_n     vss        30f
-cb_cf_p      ctia_p     vss        30f    ; Cf bottom plates, 16 x 1.9 fF of met3 to substrate
-cb_cf_n      ctia_n     vss        30f
-cw_sum_p     sum_p      vss        20f    ; Cf top plates to the reset gate
-cw_sum_n     sum_n      vss        20f
-cw_rst_p     rst_mid_p  vss        5f     ; resistor head to the reset gate
-cw_rst_n     rst_mid_n  vss        5f
-cw_vr_p      vr_p       vss        20f    ; gate to the C_R or C_S array and the block edge
-cw_vr_n      vr_n       vss        20f
-cw_vs_p      vs_p       vss        20f
-cw_vs_n      vs_n       vss        20f
-
 .ends gaucorr_cds

@@ -1,0 +1,356 @@
+# ----------------------------------------------------------------------
+# cds.py  layout of gaucorr_cds, mirror-symmetric halves
+# ----------------------------------------------------------------------
+import klayout.db as db
+
+import devices as d
+
+# ----------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------
+# name            model            w      l      schematic
+MOS = {
+    "sample":    ("nfet_03v3_nvt",  2.5,   0.8),   # xn_shr, xn_shs
+    "sample_d":  ("nfet_03v3_nvt",  1.25,  0.8),   # xnd_shr, xnd_shs
+    "sample_p":  ("pfet_01v8_lvt",  3.0,   0.35),  # xp_shr, xp_shs
+    "sample_pd": ("pfet_01v8_lvt",  1.5,   0.35),  # xpd_shr, xpd_shs
+    "reset_n":   ("nfet_01v8_lvt",  4.0,   0.35),  # xn_rst
+    "reset_p":   ("pfet_01v8_lvt",  8.0,   0.35),  # xp_rst
+}
+RESET_R = 69.0   # xr_rst, res_high_po_0p35
+UNIT    = 6.92   # MIM unit, 100 fF
+
+# Cf columns interleaved, the array its own mirror image with the sides exchanged
+CF_COLUMNS = "pnpnpnpn"
+CF_ROWS    = 4
+
+# C_R and C_S, 3 units a column, C_R centred like C_S, top plates p n p n.
+# A held node must couple alike to both nodes of the other capacitor, or
+# the other one's swing reaches it differentially: vss columns part C_R from
+# C_S, and the C_S buses lie next to the array, where the C_R stems cross
+# both of them.
+CRS_COLUMNS = [("vr_p", "vr_n"), ("vss", "vss"), ("vs_n", "vs_p"),
+               ("vs_p", "vs_n"), ("vss", "vss"), ("vr_n", "vr_p")]
+CRS_ROWS    = 3
+CRS_ORDER   = {"top":    ["vs_n", "vs_p", "vss", "vr_p", "vr_n"],
+               "bottom": ["vs_p", "vs_n", "vss", "vr_n", "vr_p"]}
+
+# gate nets, axis outward: C_R gate, its dummy, C_S gate, its dummy, reset gate
+N_GATES = ["shr",   "shr_b", "shs",   "shs_b", "ctia_rst"]
+P_GATES = ["shr_b", "shr",   "shs_b", "shs",   "ctia_rst_b"]
+
+# phase lines: the x of the pair of risers from the n channel to the p
+# channel, one each side of the axis, and of the port at the bottom edge,
+# under one of the risers
+RISER_X = {"shr": 0.5, "shr_b": 1.5, "shs": 2.5, "shs_b": 3.5, "ctia_rst_b": 4.5}
+PORT_X  = {"ctia_rst": 2.5, "shr": 0.5, "shr_b": -1.5, "shs": -0.5, "shs_b": 1.5, "ctia_rst_b": -2.5}
+
+# routing
+TRACK  = 0.4   # met2 track width
+PITCH  = 1.0   # track pitch
+STUB   = 0.3   # met3 stub width, for strips 0.64 um apart
+LINE   = 0.4   # met3 phase line width
+RISER  = 1.0   # met4 side line width
+RAIL   = 0.8   # met1 supply line width
+MARGIN = 1.2   # channel edge to row
+AXIS   = 5.6   # axis to the first ring of a half row
+SIDE   = 2.0   # side line pitch
+EDGE   = 0.4   # port box depth at the cell edge
+
+
+def um(value):
+    return value / 1000
+
+
+# ----------------------------------------------------------------------
+# Routing helpers
+# ----------------------------------------------------------------------
+class Channel:
+    """Horizontal met2 tracks between two rows, bottom up in the order given."""
+
+    def __init__(self, canvas, bottom, names):
+        self.canvas = canvas
+        self.bottom = bottom
+        self.names = names
+        self.top = bottom + 2 * MARGIN + (len(names) - 1) * PITCH
+        self.landed = {name: [] for name in names}
+
+    def y(self, name):
+        return self.bottom + MARGIN + self.names.index(name) * PITCH
+
+    def track(self, name, xs):
+        level = self.y(name)
+        self.canvas.wire("met2", [(min(xs), level), (max(xs), level)], TRACK)
+
+    def stub(self, name, x, y):
+        """A met3 stub from a lifted point to the track, with its via unless one stands within reach."""
+        level = self.y(name)
+        self.canvas.wire("met3", [(x, y), (x, level)], STUB)
+        if all(abs(x - other) > 0.45 for other in self.landed[name]):
+            self.canvas.via(x, level, "met2", "met3", along="y")
+            self.landed[name].append(x)
+
+    def land(self, name, x):
+        """A via stack from the track up to a met4 side line at x."""
+        self.canvas.via(x, self.y(name), "met2", "met4", along="x")
+
+
+def lift(canvas, placed, indices, y):
+    """Source or drain strips strapped on met2 at y (device-relative) and lifted to met3 at the strap's middle."""
+    bar = d.strap(canvas, placed, indices, y)
+    x, level = um(bar.center().x), um(bar.center().y)
+    canvas.via(x, level, "met2", "met3", along="y")
+    return x, level
+
+
+def strap_height(placed, sign):
+    """The strap height on a strip, clear of the gate pads at that end."""
+    half = um(placed["sd"][0].height()) / 2
+    return sign * max(0.0, half - 0.35)
+
+
+def gate_up(canvas, placed, end):
+    bar = d.gate_bar(canvas, placed, end, up_to="met3")
+    return um(bar.center().x), um(bar.center().y)
+
+
+def half_row(canvas, devices, y, side):
+    """Devices outward from the axis on one side (+1 right, -1 left), rings joined; the left ones mirrored."""
+    if side > 0:
+        return d.row(canvas, devices, AXIS, y)
+    width = sum(device.cell.bbox().width() for device in devices) + d.nm(0.4) * (len(devices) - 1)
+    placed = d.row(canvas, list(reversed(devices)), -AXIS - um(width), y, mirrors=[True] * len(devices))
+    return list(reversed(placed))
+
+
+def beside(canvas, device, neighbour, y, side, gap):
+    """One device outward of a row's last ring, gap um apart, its met1 frame bridged to that ring."""
+    outline = device.cell.bbox()
+    ring = neighbour.trans * neighbour.device.cell.bbox()
+    if side > 0:
+        x = um(ring.right) + gap - um(outline.left)
+    else:
+        x = um(ring.left) - gap + um(outline.left)
+    placed = d.place(canvas, device, x, y, mirror=side < 0)
+    one, two = sorted([neighbour["frame"], placed["frame"]], key=lambda box: box.left)
+    canvas.box("met1", db.Box(one.right - d.nm(0.1), d.nm(y - 0.5), two.left + d.nm(0.1), d.nm(y + 0.5)))
+    return placed
+
+
+def array(canvas, kit, name, columns, rows, bottom, mirror_left=False, order=None):
+    """A MIM array in a subcell centred on the axis with its lowest bus at bottom um.
+
+    Returns {(net, "top" or "bottom"): met3 bus} and the outline.
+    """
+    cell = canvas.layout.create_cell(canvas.cell.name + "_" + name)
+    sides = {}
+    d.mim_array(d.Canvas(canvas.layout, cell), kit, UNIT, columns, rows, 0, 0, sides=sides,
+                mirror_left=mirror_left, order=order)
+    outline = cell.bbox()
+    move = db.Trans(-d.snap(outline.center().x), d.nm(bottom) - outline.bottom)
+    canvas.cell.insert(db.CellInstArray(cell.cell_index(), move))
+    return {key: move * box for key, box in sides.items()}, move * outline
+
+
+def extend(canvas, bus, x):
+    """A met3 bus carried sideways to a met4 side line at x um, with via3 cuts under the line."""
+    left, right = d.nm(x - RISER / 2), d.nm(x + RISER / 2)
+    canvas.box("met3", db.Box(min(bus.left, left), bus.bottom, max(bus.right, right), bus.top))
+    canvas.cuts("met3", db.Box(left, bus.bottom, right, bus.top))
+
+
+def to_rail(canvas, bus, x):
+    """A met3 bus carried sideways to a met1 supply line at x um, with a via stack on it."""
+    half = d.nm(RAIL / 2)
+    canvas.box("met3", db.Box(min(bus.left, d.nm(x) - half), bus.bottom, max(bus.right, d.nm(x) + half), bus.top))
+    canvas.via(x, um(bus.center().y), "met1", "met3", RAIL - 0.3, um(bus.height()) - 0.3)
+
+
+def port(canvas, layer, x, y, width, text, inward):
+    """A port over the last EDGE um of a vertical line that ends on the cell edge at y."""
+    box = canvas.rect(layer, x - width / 2, y, x + width / 2, y + inward * EDGE)
+    canvas.port(layer, box, text)
+
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+def draw(canvas, kit):
+    mos = {name: kit.mos(model, w, l) for name, (model, w, l) in MOS.items()}
+    resistor = kit.resistor(RESET_R)
+
+    def height(name):
+        return um(mos[name].cell.bbox().height())
+
+    # ------------------------------------------------------------------
+    # Gate rows and channels, bottom up
+    # ------------------------------------------------------------------
+    ch_n = Channel(canvas, 1.0, ["ctia_rst", "ctia_rst_b", "shs_b", "shs", "shr_b", "shr"])
+    n_y = ch_n.top + height("reset_n") / 2
+    # held nodes nearest the rows with a vss shield between them, the output
+    # in the middle on one track for both rows
+    signals = ["vr", "gnd", "vs", "sum", "mid"]
+    ch_s = Channel(canvas, n_y + height("reset_n") / 2,
+                   ["lo." + net for net in signals] + ["ctia"] + ["hi." + net for net in reversed(signals)])
+    p_y = ch_s.top + height("reset_p") / 2
+    ch_p = Channel(canvas, p_y + height("reset_p") / 2, ["shr", "shr_b", "shs", "shs_b", "ctia_rst_b"])
+
+    n_row, p_row = {}, {}
+    for side in (1, -1):
+        devices = [mos["sample"], mos["sample_d"], mos["sample"], mos["sample_d"]]
+        placed = half_row(canvas, devices, n_y, side)
+        thick = placed[0].trans * placed[0].device.cell.bbox()
+        for other in placed[1:]:
+            thick += other.trans * other.device.cell.bbox()
+        canvas.box("hvi", thick)  # hvi.2a: one thick-oxide region over the native gates, 0.4 um apart
+        placed.append(beside(canvas, mos["reset_n"], placed[-1], n_y, side, 1.5))
+        n_row[side] = placed
+        devices = [mos["sample_p"], mos["sample_pd"], mos["sample_p"], mos["sample_pd"], mos["reset_p"]]
+        p_row[side] = half_row(canvas, devices, p_y, side)
+
+    # ------------------------------------------------------------------
+    # Gates down to the n channel and up to the p channel
+    # ------------------------------------------------------------------
+    phase = {name: [] for name in PORT_X}
+    for side in (1, -1):
+        for placed, net in zip(n_row[side], N_GATES):
+            x, y = gate_up(canvas, placed, "bottom")
+            ch_n.stub(net, x, y)
+            phase[net].append((ch_n, x))
+        for placed, net in zip(p_row[side], P_GATES):
+            x, y = gate_up(canvas, placed, "top")
+            ch_p.stub(net, x, y)
+            phase[net].append((ch_p, x))
+
+    # The two halves' held nodes see the same phase lines: a line leaves
+    # the n channel upwards as a pair of risers mirrored about the axis.
+    for net, x in RISER_X.items():
+        for sign in (1, -1):
+            canvas.wire("met3", [(sign * x, ch_n.y(net)), (sign * x, ch_p.y(net))], LINE)
+            for channel in (ch_n, ch_p):
+                canvas.via(sign * x, channel.y(net), "met2", "met3", along="y")
+            for channel in (ch_n, ch_p):
+                phase[net].append((channel, sign * x))
+    for net, x in PORT_X.items():
+        canvas.wire("met3", [(x, 0.0), (x, ch_n.y(net))], LINE)
+        canvas.via(x, ch_n.y(net), "met2", "met3", along="y")
+        phase[net].append((ch_n, x))
+    for net, taps in phase.items():
+        for channel in (ch_n, ch_p):
+            xs = [x for ch, x in taps if ch is channel]
+            if xs:
+                channel.track(net, xs)
+
+    # ------------------------------------------------------------------
+    # Strips to the signal channel: n row below it, p row above it
+    # ------------------------------------------------------------------
+    reach = {}  # (track, side) -> xs
+    for side in (1, -1):
+        inner, outer = (0, 1) if side > 0 else (1, 0)
+        for group, placed_row, sign in (("lo.", n_row[side], 1), ("hi.", p_row[side], -1)):
+            main, main_dummy, sample, sample_dummy, reset = placed_row
+            for placed, nets in ((main, ("ctia", "vr")), (sample, ("ctia", "vs")), (reset, ("sum", "mid"))):
+                for index, net in ((inner, nets[0]), (outer, nets[1])):
+                    track = net if net == "ctia" else group + net
+                    x, y = lift(canvas, placed, [index], strap_height(placed, sign))
+                    ch_s.stub(track, x, y)
+                    reach.setdefault((track, side), []).append(x)
+            for placed, net in ((main_dummy, "vr"), (sample_dummy, "vs")):
+                x, y = lift(canvas, placed, [0, 1], strap_height(placed, sign))
+                ch_s.stub(group + net, x, y)
+                reach.setdefault((group + net, side), []).append(x)
+
+    # ------------------------------------------------------------------
+    # Sample capacitors above the p channel, Cf above them
+    # ------------------------------------------------------------------
+    # both arrays are their own mirror images with the sides exchanged, so
+    # plate-to-plate and plate-to-ground parasitics match between the sides
+    crs_buses, crs_box = array(canvas, kit, "crs", CRS_COLUMNS, CRS_ROWS, ch_p.top + 1.0, mirror_left=True,
+                               order=CRS_ORDER)
+    cf_columns = [("sum_" + s, "ctia_" + s) for s in CF_COLUMNS]
+    cf_buses, cf_box = array(canvas, kit, "cf", cf_columns, CF_ROWS, um(crs_box.top) + 2.0, mirror_left=True)
+
+    # side lines, right side; the left mirrors them
+    x_vs = um(crs_box.right) + 1.5 + RISER / 2
+    x_shield = x_vs + SIDE
+    x_vr = x_shield + SIDE
+    x_res = um(cf_box.right) + 1.5 + um(resistor.cell.bbox().width()) / 2
+    x_mid = x_res + 2.5
+    x_ctia = x_mid + SIDE
+    x_sum = x_ctia + SIDE
+    x_vss = x_sum + SIDE
+    cell_half = x_vss + RAIL / 2 + 0.5
+
+    res_y = um(cf_box.center().y)
+    resistors = {1: d.place(canvas, resistor, x_res, res_y), -1: d.place(canvas, resistor, -x_res, res_y)}
+    top = max(um(cf_box.top), um(resistors[1]["frame"].top)) + 2.0
+
+    # ------------------------------------------------------------------
+    # Signal tracks and side lines
+    # ------------------------------------------------------------------
+    for side in (1, -1):
+        s = "n" if side > 0 else "p"
+        lines = {"vr": x_vr, "vs": x_vs, "mid": x_mid, "ctia": x_ctia, "sum": x_sum}
+        for net, x in lines.items():
+            for track in ([net] if net == "ctia" else ["lo." + net, "hi." + net]):
+                ch_s.track(track, reach[(track, side)] + [side * x])
+                ch_s.land(track, side * x)
+        for group in ("lo.", "hi."):
+            inner = min(abs(x) for net in ("vr", "vs") for x in reach[(group + net, side)]) - 1.0
+            ch_s.track(group + "gnd", [side * inner, side * x_vss])
+            canvas.via(side * x_vss, ch_s.y(group + "gnd"), "met1", "met2", along="x")
+
+        # sample capacitor buses to their lines, lines down to the bottom edge
+        # with a vss line between them
+        for net, x in (("vr", x_vr), ("vs", x_vs), ("vss", x_shield)):
+            name = net if net == "vss" else net + "_" + s
+            buses = [box for (bus_net, _), box in crs_buses.items() if bus_net == name]
+            for bus in buses:
+                extend(canvas, bus, side * x)
+            canvas.wire("met4", [(side * x, 0.0), (side * x, um(crs_box.top) - RISER / 2)], RISER)
+        extend(canvas, crs_buses["dummy", "bottom"], side * x_shield)
+
+        # reset resistor: bottom head on rst_mid, top head on ctia
+        low, high = resistors[side]["ends"]
+        for head, line in ((low, x_mid), (high, x_ctia)):
+            hx, hy = um(head.center().x), um(head.center().y)
+            canvas.via(hx, hy, "met1", "met4", height=1.2, along="y")
+            canvas.wire("met4", [(hx, hy), (side * line, hy)], RISER)
+        mid_top = um(low.center().y)
+        canvas.wire("met4", [(side * x_mid, ch_s.y("lo.mid")), (side * x_mid, mid_top)], RISER)
+
+        # output and summing node from the signal channel to the top edge
+        extend(canvas, cf_buses["ctia_" + s, "bottom"], side * x_ctia)
+        extend(canvas, cf_buses["sum_" + s, "top"], side * x_sum)
+        for track, x in (("ctia", x_ctia), ("lo.sum", x_sum)):
+            canvas.wire("met4", [(side * x, ch_s.y(track)), (side * x, top)], RISER)
+
+        # vss line: n row, dummy buses and resistor ring
+        canvas.wire("met1", [(side * x_vss, 0.0), (side * x_vss, res_y)], RAIL)
+        for frame, y in ((n_row[side][-1]["frame"], n_y), (resistors[side]["frame"], res_y)):
+            edge = um(frame.right if side > 0 else frame.left)
+            canvas.rect("met1", edge - side * 0.1, y - 0.5, side * x_vss, y + 0.5)
+        for key in (("dummy", "bottom"), ("vss", "bottom")):
+            to_rail(canvas, crs_buses[key], side * x_vss)
+        to_rail(canvas, cf_buses["dummy", "bottom"], side * x_vss)
+
+    # ------------------------------------------------------------------
+    # vdd: p row halves joined across the axis, down to the bottom edge
+    # ------------------------------------------------------------------
+    left, right = p_row[-1][0]["frame"], p_row[1][0]["frame"]
+    canvas.box("met1", db.Box(left.right - d.nm(0.1), d.nm(p_y - 0.5), right.left + d.nm(0.1), d.nm(p_y + 0.5)))
+    canvas.wire("met1", [(0.0, 0.0), (0.0, p_y)], RAIL)
+
+    # ------------------------------------------------------------------
+    # Ports: amplifier side on top, drivers and readout below
+    # ------------------------------------------------------------------
+    for side, s in ((-1, "p"), (1, "n")):
+        port(canvas, "met4", side * x_ctia, top, RISER, "ctia_" + s, -1)
+        port(canvas, "met4", side * x_sum,  top, RISER, "sum_" + s, -1)
+        port(canvas, "met4", side * x_vr,   0.0, RISER, "vr_" + s, 1)
+        port(canvas, "met4", side * x_vs,   0.0, RISER, "vs_" + s, 1)
+    for net, x in PORT_X.items():
+        port(canvas, "met3", x, 0.0, LINE, net, 1)
+    port(canvas, "met1", 0.0,    0.0, RAIL, "vdd", 1)
+    port(canvas, "met1", -x_vss, 0.0, RAIL, "vss", 1)
+    canvas.rect("boundary", -cell_half, 0.0, cell_half, top)
