@@ -35,9 +35,11 @@ CRS_ROWS    = 3
 CRS_ORDER   = {"top":    ["vs_n", "vs_p", "vss", "vr_p", "vr_n"],
                "bottom": ["vs_p", "vs_n", "vss", "vr_n", "vr_p"]}
 
-# gate nets, axis outward: C_R gate, its dummy, C_S gate, its dummy, reset gate
-N_GATES = ["shr",   "shr_b", "shs",   "shs_b", "ctia_rst"]
-P_GATES = ["shr_b", "shr",   "shs_b", "shs",   "ctia_rst_b"]
+# gate nets, axis outward: C_R dummy, C_R gate, C_S gate, C_S dummy, reset
+# gate. The two gates turn their output strips to each other, so the output
+# leaves between them, away from the held strips.
+N_GATES = ["shr_b", "shr",   "shs",   "shs_b", "ctia_rst"]
+P_GATES = ["shr",   "shr_b", "shs_b", "shs",   "ctia_rst_b"]
 
 # phase lines: the x of the pair of risers from the n channel to the p
 # channel, one each side of the axis, and of the port at the bottom edge,
@@ -51,6 +53,7 @@ PITCH  = 1.0   # track pitch
 STUB   = 0.3   # met3 stub width, for strips 0.64 um apart
 LINE   = 0.4   # met3 phase line width
 RISER  = 1.0   # met4 side line width
+JUMPER = 0.3   # met2 under side lines
 RAIL   = 0.8   # met1 supply line width
 MARGIN = 1.2   # channel edge to row
 AXIS   = 5.6   # axis to the first ring of a half row
@@ -159,11 +162,31 @@ def extend(canvas, bus, x):
     canvas.cuts("met3", db.Box(left, bus.bottom, right, bus.top))
 
 
+def jump(canvas, bus, x, under):
+    """A met3 bus carried to a met4 side line at x um like extend(), on a narrow met2 jumper under the lines at under."""
+    sign = 1 if x > 0 else -1
+    y = um(bus.center().y)
+    edge = um(bus.right) if sign > 0 else um(bus.left)
+    near = min(abs(line) for line in under) - RISER / 2 - 0.6
+    far = max(abs(line) for line in under) + RISER / 2 + 0.6
+    canvas.rect("met3", edge, um(bus.bottom), sign * near, um(bus.top))
+    canvas.rect("met3", sign * far, um(bus.bottom), x + sign * RISER / 2, um(bus.top))
+    canvas.cuts("met3", db.Box(d.nm(x - RISER / 2), bus.bottom, d.nm(x + RISER / 2), bus.top))
+    for end in (near - 0.25, far + 0.25):
+        canvas.via(sign * end, y, "met2", "met3", along="x")
+    canvas.wire("met2", [(sign * (near - 0.25), y), (sign * (far + 0.25), y)], JUMPER)
+
+
 def to_rail(canvas, bus, x):
     """A met3 bus carried sideways to a met1 supply line at x um, with a via stack on it."""
     half = d.nm(RAIL / 2)
     canvas.box("met3", db.Box(min(bus.left, d.nm(x) - half), bus.bottom, max(bus.right, d.nm(x) + half), bus.top))
     canvas.via(x, um(bus.center().y), "met1", "met3", RAIL - 0.3, um(bus.height()) - 0.3)
+
+
+def edge_line(canvas, layer, x, y0, y1, width):
+    """A vertical line from y0 to y1 um that ends flush, for lines that end on the cell edge."""
+    return canvas.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
 def port(canvas, layer, x, y, width, text, inward):
@@ -197,7 +220,7 @@ def draw(canvas, kit):
 
     n_row, p_row = {}, {}
     for side in (1, -1):
-        devices = [mos["sample"], mos["sample_d"], mos["sample"], mos["sample_d"]]
+        devices = [mos["sample_d"], mos["sample"], mos["sample"], mos["sample_d"]]
         placed = half_row(canvas, devices, n_y, side)
         thick = placed[0].trans * placed[0].device.cell.bbox()
         for other in placed[1:]:
@@ -205,7 +228,7 @@ def draw(canvas, kit):
         canvas.box("hvi", thick)  # hvi.2a: one thick-oxide region over the native gates, 0.4 um apart
         placed.append(beside(canvas, mos["reset_n"], placed[-1], n_y, side, 1.5))
         n_row[side] = placed
-        devices = [mos["sample_p"], mos["sample_pd"], mos["sample_p"], mos["sample_pd"], mos["reset_p"]]
+        devices = [mos["sample_pd"], mos["sample_p"], mos["sample_p"], mos["sample_pd"], mos["reset_p"]]
         p_row[side] = half_row(canvas, devices, p_y, side)
 
     # ------------------------------------------------------------------
@@ -229,10 +252,9 @@ def draw(canvas, kit):
             canvas.wire("met3", [(sign * x, ch_n.y(net)), (sign * x, ch_p.y(net))], LINE)
             for channel in (ch_n, ch_p):
                 canvas.via(sign * x, channel.y(net), "met2", "met3", along="y")
-            for channel in (ch_n, ch_p):
                 phase[net].append((channel, sign * x))
     for net, x in PORT_X.items():
-        canvas.wire("met3", [(x, 0.0), (x, ch_n.y(net))], LINE)
+        edge_line(canvas, "met3", x, 0.0, ch_n.y(net), LINE)
         canvas.via(x, ch_n.y(net), "met2", "met3", along="y")
         phase[net].append((ch_n, x))
     for net, taps in phase.items():
@@ -248,17 +270,25 @@ def draw(canvas, kit):
     for side in (1, -1):
         inner, outer = (0, 1) if side > 0 else (1, 0)
         for group, placed_row, sign in (("lo.", n_row[side], 1), ("hi.", p_row[side], -1)):
-            main, main_dummy, sample, sample_dummy, reset = placed_row
-            for placed, nets in ((main, ("ctia", "vr")), (sample, ("ctia", "vs")), (reset, ("sum", "mid"))):
-                for index, net in ((inner, nets[0]), (outer, nets[1])):
-                    track = net if net == "ctia" else group + net
-                    x, y = lift(canvas, placed, [index], strap_height(placed, sign))
-                    ch_s.stub(track, x, y)
-                    reach.setdefault((track, side), []).append(x)
+            main_dummy, main, sample, sample_dummy, reset = placed_row
+            points = []
+            for placed, index, track in ((main, inner, group + "vr"), (sample, outer, group + "vs"),
+                                         (reset, inner, group + "sum"), (reset, outer, group + "mid")):
+                points.append((track,) + lift(canvas, placed, [index], strap_height(placed, sign)))
             for placed, net in ((main_dummy, "vr"), (sample_dummy, "vs")):
-                x, y = lift(canvas, placed, [0, 1], strap_height(placed, sign))
-                ch_s.stub(group + net, x, y)
-                reach.setdefault((group + net, side), []).append(x)
+                points.append((group + net,) + lift(canvas, placed, [0, 1], strap_height(placed, sign)))
+
+            # output strips of the two gates on one met2 bar, lifted between the rings
+            y = um(placed_row[1].trans.disp.y) + strap_height(main, sign)
+            one, two = d.strap(canvas, main, [outer], y - um(main.trans.disp.y)), d.strap(canvas, sample, [inner], y - um(sample.trans.disp.y))
+            canvas.box("met2", one + two)
+            x = um(one.center().x + two.center().x) / 2
+            canvas.via(x, y, "met2", "met3", along="y")
+            points.append(("ctia", x, y))
+
+            for track, x, y in points:
+                ch_s.stub(track, x, y)
+                reach.setdefault((track, side), []).append(x)
 
     # ------------------------------------------------------------------
     # Sample capacitors above the p channel, Cf above them
@@ -274,6 +304,7 @@ def draw(canvas, kit):
     x_vs = um(crs_box.right) + 1.5 + RISER / 2
     x_shield = x_vs + SIDE
     x_vr = x_shield + SIDE
+    x_guard = x_vr + SIDE
     x_res = um(cf_box.right) + 1.5 + um(resistor.cell.bbox().width()) / 2
     x_mid = x_res + 2.5
     x_ctia = x_mid + SIDE
@@ -300,15 +331,21 @@ def draw(canvas, kit):
             ch_s.track(group + "gnd", [side * inner, side * x_vss])
             canvas.via(side * x_vss, ch_s.y(group + "gnd"), "met1", "met2", along="x")
 
-        # sample capacitor buses to their lines, lines down to the bottom edge
-        # with a vss line between them
+        # sample capacitor buses to their lines, which run down to the bottom
+        # edge with vss lines either side of C_R's. C_R's buses pass under
+        # C_S's line on met2, which couples less to it than met3.
         for net, x in (("vr", x_vr), ("vs", x_vs), ("vss", x_shield)):
             name = net if net == "vss" else net + "_" + s
             buses = [box for (bus_net, _), box in crs_buses.items() if bus_net == name]
             for bus in buses:
-                extend(canvas, bus, side * x)
-            canvas.wire("met4", [(side * x, 0.0), (side * x, um(crs_box.top) - RISER / 2)], RISER)
-        extend(canvas, crs_buses["dummy", "bottom"], side * x_shield)
+                if net == "vr":
+                    jump(canvas, bus, side * x, [x_vs, x_shield])
+                else:
+                    extend(canvas, bus, side * x)
+        for x in (x_vr, x_vs, x_shield, x_guard):
+            edge_line(canvas, "met4", side * x, 0.0, um(crs_box.top), RISER)
+        for x in (x_shield, x_guard):
+            extend(canvas, crs_buses["dummy", "bottom"], side * x)
 
         # reset resistor: bottom head on rst_mid, top head on ctia
         low, high = resistors[side]["ends"]
@@ -323,10 +360,10 @@ def draw(canvas, kit):
         extend(canvas, cf_buses["ctia_" + s, "bottom"], side * x_ctia)
         extend(canvas, cf_buses["sum_" + s, "top"], side * x_sum)
         for track, x in (("ctia", x_ctia), ("lo.sum", x_sum)):
-            canvas.wire("met4", [(side * x, ch_s.y(track)), (side * x, top)], RISER)
+            edge_line(canvas, "met4", side * x, ch_s.y(track) - RISER / 2, top, RISER)
 
         # vss line: n row, dummy buses and resistor ring
-        canvas.wire("met1", [(side * x_vss, 0.0), (side * x_vss, res_y)], RAIL)
+        edge_line(canvas, "met1", side * x_vss, 0.0, res_y + 0.5, RAIL)
         for frame, y in ((n_row[side][-1]["frame"], n_y), (resistors[side]["frame"], res_y)):
             edge = um(frame.right if side > 0 else frame.left)
             canvas.rect("met1", edge - side * 0.1, y - 0.5, side * x_vss, y + 0.5)
@@ -339,7 +376,7 @@ def draw(canvas, kit):
     # ------------------------------------------------------------------
     left, right = p_row[-1][0]["frame"], p_row[1][0]["frame"]
     canvas.box("met1", db.Box(left.right - d.nm(0.1), d.nm(p_y - 0.5), right.left + d.nm(0.1), d.nm(p_y + 0.5)))
-    canvas.wire("met1", [(0.0, 0.0), (0.0, p_y)], RAIL)
+    edge_line(canvas, "met1", 0.0, 0.0, p_y, RAIL)
 
     # ------------------------------------------------------------------
     # Ports: amplifier side on top, drivers and readout below
