@@ -35,11 +35,12 @@ CRS_ROWS    = 3
 CRS_ORDER   = {"top":    ["vs_n", "vs_p", "vss", "vr_p", "vr_n"],
                "bottom": ["vs_p", "vs_n", "vss", "vr_n", "vr_p"]}
 
-# gate nets, axis outward: C_R dummy, C_R gate, C_S gate, C_S dummy, reset
+# gate nets, axis outward: C_S dummy, C_S gate, C_R gate, C_R dummy, reset
 # gate. The two gates turn their output strips to each other, so the output
-# leaves between them, away from the held strips.
-N_GATES = ["shr_b", "shr",   "shs",   "shs_b", "ctia_rst"]
-P_GATES = ["shr",   "shr_b", "shs_b", "shs",   "ctia_rst_b"]
+# leaves between them, away from the held strips, and C_R's track runs
+# outward without passing C_S's strips.
+N_GATES = ["shs_b", "shs",   "shr",   "shr_b", "ctia_rst"]
+P_GATES = ["shs",   "shs_b", "shr_b", "shr",   "ctia_rst_b"]
 
 # phase lines: the x of the pair of risers from the n channel to the p
 # channel, one each side of the axis, and of the port at the bottom edge,
@@ -270,17 +271,18 @@ def draw(canvas, kit):
     for side in (1, -1):
         inner, outer = (0, 1) if side > 0 else (1, 0)
         for group, placed_row, sign in (("lo.", n_row[side], 1), ("hi.", p_row[side], -1)):
-            main_dummy, main, sample, sample_dummy, reset = placed_row
+            sample_dummy, sample, main, main_dummy, reset = placed_row
             points = []
-            for placed, index, track in ((main, inner, group + "vr"), (sample, outer, group + "vs"),
+            for placed, index, track in ((sample, inner, group + "vs"), (main, outer, group + "vr"),
                                          (reset, inner, group + "sum"), (reset, outer, group + "mid")):
                 points.append((track,) + lift(canvas, placed, [index], strap_height(placed, sign)))
             for placed, net in ((main_dummy, "vr"), (sample_dummy, "vs")):
                 points.append((group + net,) + lift(canvas, placed, [0, 1], strap_height(placed, sign)))
 
             # output strips of the two gates on one met2 bar, lifted between the rings
-            y = um(placed_row[1].trans.disp.y) + strap_height(main, sign)
-            one, two = d.strap(canvas, main, [outer], y - um(main.trans.disp.y)), d.strap(canvas, sample, [inner], y - um(sample.trans.disp.y))
+            height_here = strap_height(main, sign)
+            y = um(main.trans.disp.y) + height_here
+            one, two = d.strap(canvas, sample, [outer], height_here), d.strap(canvas, main, [inner], height_here)
             canvas.box("met2", one + two)
             x = um(one.center().x + two.center().x) / 2
             canvas.via(x, y, "met2", "met3", along="y")
