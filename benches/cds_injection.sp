@@ -1,6 +1,6 @@
 gaucorr_cds sample injection across the output swing
 * ------------------------------------------------------------------
-* cds_injection.sp  held CDS error at vcm - 0.4 V and vcm + 0.4 V
+* cds_injection.sp  held CDS error across the output swing
 * ------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -99,8 +99,14 @@ meas tran cds_mid find cds at=$&t_mid
 let error_hi_uv  = 1e6 * (cds_hi - 2*level_v)
 let error_lo_uv  = 1e6 * (cds_lo + 2*level_v)
 let error_mid_uv = 1e6 * cds_mid
-let injection_signal_uv = abs(error_hi_uv - error_lo_uv)
-print error_lo_uv error_mid_uv error_hi_uv injection_signal_uv
+* A straight part of the error is a gain error, which the full-scale
+* normalisation removes, and the mid error is an offset, which the dark
+* frame removes. What is left is the bow: the mid error's distance from
+* the line through the two ends, as a share of the 1.6 V span.
+let bow_uv   = error_mid_uv - (error_hi_uv + error_lo_uv) / 2
+let span_uv  = 4e6 * level_v
+let inl_pct  = 100 * abs(bow_uv) / span_uv
+print error_lo_uv error_mid_uv error_hi_uv bow_uv inl_pct
 .endc
 
 .end

@@ -11,9 +11,4 @@ xcmfb  ctia_p ctia_n vcm cm_ctrl vbn vbp vdd vss           gaucorr_cmfb
 * feedback, reset and sample network
 xcds   sum_p sum_n ctia_p ctia_n ctia_rst ctia_rst_b shr shr_b shs shs_b
 +      vr_p vr_n vs_p vs_n vdd vss                         gaucorr_cds
-
-* wire loads, estimated
-cw_outp  ctia_p   vss  50f      ; 300 um of met2 to CDS and CMFB
-cw_outn  ctia_n   vss  50f
-cw_ctrl  cm_ctrl  vss  20f      ; 100 um of met1
 .ends gaucorr_ctia
