@@ -92,5 +92,5 @@ crossings: all $(VENV)/ready
 # datasheet table and plots from the last sign-off run
 # ----------------------------------------------------------------------
 datasheet: $(VENV)/ready
-	$(PYTHON) -m gaucorr.results build/signoff/gaucorr/spec/values.csv
+	$(PYTHON) -m gaucorr.results build/signoff
 	$(PYTHON) -m gaucorr.plots build/signoff/gaucorr/spec

@@ -20,7 +20,8 @@ give 800 fC in chip 0.
 
 The CTIA integrates the bus current on Cf of 1.6 pF per side for exactly
 1.000 us a chip. C_R samples the output from tick 1 to 3 and C_S from
-tick 8 to 16, and the CDS value of a chip is
+tick 8 to 16, each a 0.6 pF capacitor floating between the p and n held
+nodes, and the CDS value of a chip is
 V_k = (vs_p - vs_n) - (vr_p - vr_n), read at tick 30. Cell j decodes as
 D_j = (1/16) sum_k s_j w_j(k) V_k. Errors are taken after subtracting a
 dark frame and dividing by one gain, the mean dark-subtracted D_j of a
@@ -31,8 +32,12 @@ differential from the detector to the sample capacitors and ground is the
 quiet rail. The OTA has an NMOS LVT input pair with its tail on ground, a
 cascode whose gate tracks the tail node, fixed PMOS loads above half the
 tail, NMOS common-mode sinks on the first-stage outputs and an LVT PMOS
-second stage. vcm is 0.52 VDD from a matched poly divider behind a
-2.8 us low-pass.
+second stage. Its Miller capacitors return to the cascode sources, which
+the input pair holds to ground, so the outputs do not follow VDD above
+the common-mode loop's bandwidth; with floating sample capacitors no
+common-mode current flows through the sample gates, so what common-mode
+tone is left does not turn differential. vcm is 0.52 VDD from a matched
+poly divider behind a 2.0 us low-pass.
 
 2 Blocks
 ========
@@ -53,20 +58,22 @@ Section 6.
      - none
    * - gaucorr_ota
      - LVT pair 80/1 at 31 uA a side (gm1 670 uS), tracking cascode, loads
-       40 uA, LVT PMOS drivers 90/0.75 at 66 uA, Cc 4.4 pF, Rz 2.5 kOhm
+       40 uA, LVT PMOS drivers 90/0.75 at 66 uA, Cc 4.4 pF to the cascode
+       sources
      - 218 uA
    * - gaucorr_cmfb
-     - 1/5 attenuators to a vcm follower, two degenerated LVT pairs, one
-       PMOS mirror onto cm_ctrl, 120 kOhm and 4 pF zero
+     - 1/5 attenuators to a vcm follower, two degenerated LVT pairs with
+       native cascodes gated by cm_ctrl, PMOS mirror with 15 kOhm source
+       resistors onto cm_ctrl, 120 kOhm and 4 pF zero
      - 20 uA
    * - gaucorr_cds
      - Cf 16 x 100 fF, reset res_high_po 69.6 kOhm with an LVT gate on the
-       summing side, C_R and C_S 10 x 100 fF behind native and LVT PMOS
-       gates with half-width dummies
+       summing side, C_R and C_S 6 x 100 fF each floating between the
+       sides, behind native and LVT PMOS gates with half-width dummies
      - none
    * - gaucorr_bias
      - low-voltage cascode NMOS and PMOS references from iref, LVT PMOS
-       cascode, vcm divider of 12 + 13 units of 80 kOhm and 5.5 pF
+       cascode, vcm divider of 12 + 13 units of 80 kOhm and 3.9 pF
      - 21 uA with iref
 
 3 Ports

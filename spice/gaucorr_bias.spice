@@ -83,10 +83,10 @@ xrbot_11   bot10 bot11 vss   sky130_fd_pr__res_high_po_0p35 l=79.3
 xrbot_12   bot11 bot12 vss   sky130_fd_pr__res_high_po_0p35 l=79.3
 xrbot_13   bot12 vss   vss   sky130_fd_pr__res_high_po_0p35 l=79.3
 
-xcvcm_1    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26                                               ; 1.37 pF unit, tau 2.75 us, 25 dB at 1 MHz
-xcvcm_2    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcvcm_3    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcvcm_4    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcvcm_1    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               ; 0.98 pF unit, tau 2.0 us, 22 dB at 1 MHz
+xcvcm_2    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm_3    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm_4    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------
 * Wire load estimates, removed once drawn

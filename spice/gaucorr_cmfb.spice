@@ -90,8 +90,9 @@ xmdeg_out  vdd      mdeg_out vss           sky130_fd_pr__res_high_po_0p35 l=14.5
 
 * cm_ctrl is a high-impedance node, so the loop has two integrators,
 * this one and the OTA's Miller capacitor. The series R and C put a
-* zero near 330 kHz, under the 1.5 MHz crossover.
-xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=120                                ; 120 kOhm
-xcc        comp     vss                    sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                ; 4 pF
+* zero near 280 kHz, under the 1.6 to 1.9 MHz crossover; with 120 kOhm
+* and 4 pF the drawn CMFB kept 49 degrees at fast_hot.
+xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=100                                ; 100 kOhm
+xcc        comp     vss                    sky130_fd_pr__cap_mim_m3_1 w=51.96 l=51.96                          ; 5.6 pF
 
 .ends gaucorr_cmfb

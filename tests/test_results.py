@@ -18,14 +18,21 @@ def write(path, entries):
 def test_worst_sample_in_both_orders(tmp_path, order):
     path = write(tmp_path / "values.csv", [("gain", "tt sample 1", order[0]), ("gain", "tt sample 2", order[1]),
                                            ("noise", "tt temp=85", 0.3), ("noise", "fast_hot temp=85", 0.5)])
-    text = results.table(results.read_values(path), ROWS)
+    text = results.table(results.read_values(path), ROWS, "extracted leaves")
     assert "| gain | at least 40 | dB | 47 |" in text
-    assert "| noise | at most 0.8 | mV | 0.3 |  | 0.5 | schematic |" in text
+    assert "| noise | at most 0.8 | mV | 0.3 |  | 0.5 | extracted leaves |" in text
 
 
 def test_row_without_figures_is_pending(tmp_path):
     path = write(tmp_path / "values.csv", [("noise", "tt", 0.3)])
-    assert "| gain | at least 40 | dB | no value | no value | no value | pending |" in results.table(results.read_values(path), ROWS)
+    assert "| gain | at least 40 | dB | no value | no value | no value | pending |" in results.table(results.read_values(path), ROWS, "schematic")
+
+
+@pytest.mark.parametrize("drawn, source", [(("gaucorr_ota", "gaucorr_cmfb", "gaucorr_cds"), "extracted leaves"),
+                                           (("gaucorr_ota", "gaucorr_cmfb"), "schematic")])
+def test_source_follows_the_drawn_leaves(drawn, source):
+    config = {"cell": [{"name": name, "layout": f"build/layout/{name}.gds"} for name in drawn]}
+    assert results.channel_source(config) == source
 
 
 def test_empty_values_fail(tmp_path):
