@@ -129,6 +129,8 @@ cload_vsn  vs_n  0  30f
 .meas tran supply_a avg i(vsupply) from={first+3*frame} to={first+4*frame}
 .meas tran supply_mw param='-supply_a*vdd*1e3'
 
+* reltol 3e-4 here (1e-4 elsewhere) takes 15% off the longest deck; the
+* decoded errors moved by under 0.01% of full scale at tt.
 .options reltol=3e-4
 .tran 2n {first+9*frame+2u} 0 10n
 
