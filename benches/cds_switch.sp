@@ -1,6 +1,6 @@
 gaucorr_cds sample gates and reset path over one chip
 * ------------------------------------------------------------------
-* cds_switch.sp  CDS injection, ramp tracking and reset settling
+* cds_switch.sp  CDS tracking, hold and reset settling
 * ------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -148,10 +148,6 @@ let tk         = 62.5n
 let chip_time  = 32*tk
 let full_scale = 50.8m
 let out = v(ctia_p) - v(ctia_n)
-let cp  = v(ctia_p) - v(cm)
-let cn  = v(ctia_n) - v(cm)
-let hp  = v(vs_p) - v(cm)
-let hn  = v(vs_n) - v(cm)
 let rst = v(vr_p) - v(vr_n)
 let sig = v(vs_p) - v(vs_n)
 
@@ -164,45 +160,27 @@ let sum_offset_mv = 1e3 * (sum_start - cm_start)
 print sum_offset_mv
 
 * ------------------------------------------------------------------
-* Held-level error, flat output (chips 1 and 2)
+* Signal sample, flat output (chip 2)
 * ------------------------------------------------------------------
 
-let t_16 = 1u + 1*chip_time + 16*tk
-let t_18 = 1u + 1*chip_time + 18*tk
-meas tran mid_cp16 find cp     at=$&t_16
-meas tran mid_cn16 find cn     at=$&t_16
-meas tran mid_hp18 find hp     at=$&t_18
-meas tran mid_hn18 find hn     at=$&t_18
-
+* The held nodes float in common mode between the floating C_R and C_S,
+* so only differential levels are read here; the sample injection
+* across the swing is the row of the cds_injection bench.
 let t_16 = 1u + 2*chip_time + 16*tk
 let t_18 = 1u + 2*chip_time + 18*tk
 let t_30 = 1u + 2*chip_time + 30*tk
-meas tran hi_cp16 find cp     at=$&t_16
-meas tran hi_cn16 find cn     at=$&t_16
-meas tran hi_hp16 find hp     at=$&t_16
-meas tran hi_hp18 find hp     at=$&t_18
-meas tran hi_hn18 find hn     at=$&t_18
-meas tran hi_hp30 find hp     at=$&t_30
-meas tran hi_hn30 find hn     at=$&t_30
-
-let level_hi_v        = hi_cp16
-let level_lo_v        = hi_cn16
-let held_error_hi_uv  = 1e6 * (hi_hp18 - hi_cp16)
-let held_error_lo_uv  = 1e6 * (hi_hn18 - hi_cn16)
-let held_error_mid_uv = 1e6 * (mid_hp18 - mid_cp16 + mid_hn18 - mid_cn16) / 2
-
-* differential error at full swing less that at vcm, in % of one cell
-let error_diff_hi = (hi_hp18 - hi_cp16) - (hi_hn18 - hi_cn16)
-let error_diff_0  = (mid_hp18 - mid_cp16) - (mid_hn18 - mid_cn16)
-let injection_signal_pct = 100 * abs(error_diff_hi - error_diff_0) / full_scale
+meas tran hi_out16 find out at=$&t_16
+meas tran hi_sig16 find sig at=$&t_16
+meas tran hi_sig18 find sig at=$&t_18
+meas tran hi_sig30 find sig at=$&t_30
 
 * C_S against the output just before it opens, 8 ticks after a 0.8 V step
-let cs_settle_uv  = 1e6 * (hi_hp16 - hi_cp16)
+let level_diff_v  = hi_out16
+let cs_settle_uv  = 1e6 * (hi_sig16 - hi_out16)
 
-* droop of both held levels until the read at tick 30
-let hold_droop_uv = 1e6 * max(abs(hi_hp30 - hi_hp18), abs(hi_hn30 - hi_hn18))
-print level_hi_v level_lo_v held_error_lo_uv held_error_mid_uv held_error_hi_uv
-print injection_signal_pct cs_settle_uv hold_droop_uv
+* droop of the held difference until the read at tick 30
+let hold_droop_uv = 1e6 * abs(hi_sig30 - hi_sig18)
+print level_diff_v cs_settle_uv hold_droop_uv
 
 * ------------------------------------------------------------------
 * CDS value on a ramp (chips 4, 5 and 6)

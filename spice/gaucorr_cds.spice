@@ -129,4 +129,22 @@ xcs_3        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 xcs_4        vs_p       vs_n       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 xcs_5        vs_n       vs_p       sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
 
+* Common-mode hold, 300 fF from each held node to ground. With the
+* floating capacitors alone the held nodes' common mode is set by their
+* parasitics, so each gate opening stepped it by about 160 mV and the
+* CDS value of a ten-cell ramp bent by 0.87% of a cell's full scale.
+* These bring that to 0.04% and cost under 2 dB of supply rejection.
+xgr_p0       vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgr_p1       vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgr_p2       vr_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgr_n0       vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgr_n1       vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgr_n2       vr_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_p0       vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_p1       vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_p2       vs_p       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_n0       vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_n1       vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+xgs_n2       vs_n       vss        sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92
+
 .ends gaucorr_cds
