@@ -35,6 +35,15 @@ CRS_ROWS    = 3
 CRS_ORDER   = {"top":    ["vs_n", "vs_p", "vss", "vr_p", "vr_n"],
                "bottom": ["vs_p", "vs_n", "vss", "vr_n", "vr_p"]}
 
+# Common-mode hold above C_R and C_S, column for column like them, bottom
+# plates on vss. The dummies of its top row carry the held nodes, so a vss
+# bus lies next to them; the C_S buses follow, crossed alike by the hold's
+# C_R stems, then a spare vss bus ("shield") parts them from the C_R buses.
+HOLD_COLUMNS = [("vr_p", "vss"), ("vss", "vss"), ("vs_p", "vss"),
+                ("vs_n", "vss"), ("vss", "vss"), ("vr_n", "vss")]
+HOLD_ROWS    = 3
+HOLD_ORDER   = {"top": ["vss", "vs_p", "vs_n", "shield", "vr_n", "vr_p"]}
+
 # gate nets, axis outward: C_S dummy, C_S gate, C_R gate, C_R dummy, reset
 # gate. The two gates turn their output strips to each other, so the output
 # leaves between them, away from the held strips, and C_R's track runs
@@ -293,14 +302,16 @@ def draw(canvas, kit):
                 reach.setdefault((track, side), []).append(x)
 
     # ------------------------------------------------------------------
-    # Sample capacitors above the p channel, Cf above them
+    # Sample capacitors above the p channel, hold, then Cf above them
     # ------------------------------------------------------------------
-    # both arrays are their own mirror images with the sides exchanged, so
+    # every array is its own mirror image with the sides exchanged, so
     # plate-to-plate and plate-to-ground parasitics match between the sides
     crs_buses, crs_box = array(canvas, kit, "crs", CRS_COLUMNS, CRS_ROWS, ch_p.top + 1.0, mirror_left=True,
                                order=CRS_ORDER)
+    hold_buses, hold_box = array(canvas, kit, "hold", HOLD_COLUMNS, HOLD_ROWS, um(crs_box.top) + 2.0,
+                                 mirror_left=True, order=HOLD_ORDER)
     cf_columns = [("sum_" + s, "ctia_" + s) for s in CF_COLUMNS]
-    cf_buses, cf_box = array(canvas, kit, "cf", cf_columns, CF_ROWS, um(crs_box.top) + 2.0, mirror_left=True)
+    cf_buses, cf_box = array(canvas, kit, "cf", cf_columns, CF_ROWS, um(hold_box.top) + 2.0, mirror_left=True)
 
     # side lines, right side; the left mirrors them
     x_vs = um(crs_box.right) + 1.5 + RISER / 2
@@ -335,19 +346,29 @@ def draw(canvas, kit):
 
         # sample capacitor buses to their lines, which run down to the bottom
         # edge with vss lines either side of C_R's. C_R's buses pass under
-        # C_S's line on met2, which couples less to it than met3.
+        # C_S's line on met2, which couples less to it than met3. C_S's line
+        # and its vss neighbour end under the hold's C_R buses, which reach
+        # their line on met3 over those ends.
         for net, x in (("vr", x_vr), ("vs", x_vs), ("vss", x_shield)):
             name = net if net == "vss" else net + "_" + s
-            buses = [box for (bus_net, _), box in crs_buses.items() if bus_net == name]
-            for bus in buses:
-                if net == "vr":
-                    jump(canvas, bus, side * x, [x_vs, x_shield])
-                else:
-                    extend(canvas, bus, side * x)
-        for x in (x_vr, x_vs, x_shield, x_guard):
-            edge_line(canvas, "met4", side * x, 0.0, um(crs_box.top), RISER)
+            for buses in (crs_buses, hold_buses):
+                for (bus_net, _), bus in buses.items():
+                    if bus_net != name:
+                        continue
+                    if net == "vr" and buses is crs_buses:
+                        jump(canvas, bus, side * x, [x_vs, x_shield])
+                    else:
+                        extend(canvas, bus, side * x)
+        extend(canvas, hold_buses["shield", "top"], side * x_shield)
+        ends = {x_vs:     max(hold_buses[net, "top"].top for net in ("vs_p", "vs_n")),
+                x_shield: hold_buses["shield", "top"].top,
+                x_vr:     hold_box.top,
+                x_guard:  hold_box.top}
+        for x, end in ends.items():
+            edge_line(canvas, "met4", side * x, 0.0, um(end), RISER)
         for x in (x_shield, x_guard):
-            extend(canvas, crs_buses["dummy", "bottom"], side * x)
+            for buses in (crs_buses, hold_buses):
+                extend(canvas, buses["dummy", "bottom"], side * x)
 
         # reset resistor: bottom head on rst_mid, top head on ctia
         low, high = resistors[side]["ends"]
@@ -369,8 +390,9 @@ def draw(canvas, kit):
         for frame, y in ((n_row[side][-1]["frame"], n_y), (resistors[side]["frame"], res_y)):
             edge = um(frame.right if side > 0 else frame.left)
             canvas.rect("met1", edge - side * 0.1, y - 0.5, side * x_vss, y + 0.5)
-        for key in (("dummy", "bottom"), ("vss", "bottom")):
-            to_rail(canvas, crs_buses[key], side * x_vss)
+        for buses in (crs_buses, hold_buses):
+            for key in (("dummy", "bottom"), ("vss", "bottom")):
+                to_rail(canvas, buses[key], side * x_vss)
         to_rail(canvas, cf_buses["dummy", "bottom"], side * x_vss)
 
     # ------------------------------------------------------------------
