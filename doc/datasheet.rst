@@ -185,8 +185,61 @@ sign-off run.
 
    Figure 2. Output noise density, integrating phase, tt at 85 C.
 
-6 Design benches
-================
+6 Drawn core
+============
+
+The OTA, the CMFB and the CDS network are drawn by one klayout.db script
+(``layout/gaucorr_core.py``, one module a leaf and one for the assembly)
+from the kit's devices, which Magic's device generators supply, and
+straight wires. ``make layout`` writes the GDS to build/layout. Every
+leaf has its two halves mirrored about a vertical axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching
+   * - gaucorr_ota
+     - OTA_SIZE
+     - input pair as A B B A A B B A between dummies, tail split in two
+       halves at the row ends; Miller capacitors as 8 units a side in
+       columns p n n p inside a dummy ring
+   * - gaucorr_cmfb
+     - CMFB_SIZE
+     - the four sense devices in one row d Sp Ra Rb Sn Sn Rb Ra Sp d on
+       one centroid; degeneration, tails, cascodes and mirror halves
+       placed in matched pairs; attenuators mirrored, their capacitors
+       as unit rows with dummies
+   * - gaucorr_cds
+     - CDS_SIZE
+     - Cf as one array of 100 fF units, columns p n p n between dummies;
+       C_R, C_S and the common-mode hold units in mirrored columns;
+       gate rows mirrored, phase lines rising as mirrored pairs
+   * - gaucorr_ctia
+     - CTIA_SIZE
+     - CDS at the bottom, the OTA and the CMFB above it mirrored in x, so
+       the summing nodes run straight up on their own sides and only
+       ctia_p and ctia_n cross, once, above the OTA
+
+Each leaf and the assembled core have a configuration of kind analog
+(signoff/gaucorr_LEAF.toml) that runs the kit's DRC in KLayout and
+Magic, LVS with Magic and netgen, and capacitance extraction, and holds
+the extracted cell to one row of its own. The rows and their figures are
+in the second results table of the README. The models configuration
+(signoff/gaucorr.toml) simulates every bench on the three extracted
+leaves; the wiring between them is taken from the extraction of the
+assembled core and stated in gaucorr_channel.spice. The supply rejection
+of the whole extracted core, with every sample of the 20-seed run at
+every corner, is the row of the gaucorr_ctia configuration.
+
+.. figure:: img/layout_ctia.png
+
+   Figure 3. The assembled gaucorr_ctia: CDS network at the bottom, OTA
+   in the middle and CMFB on top.
+
+7 Design benches and crossings
+==============================
 
 The benches below were run outside CI during the design, by ngspice on
 the named decks in scratch folders, and their figures are typed from
@@ -258,7 +311,7 @@ and bias_op. Every figure held but one: ota_gain reads 69.9 dB at ff,
 85 C and 1.62 V against the 70 dB of the gain budget, which is listed in
 signoff/pending.
 
-7 Open items
+8 Open items
 ============
 
 The real-number model, the sequencer's own bench, reset test and OpenROAD
