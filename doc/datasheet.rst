@@ -69,7 +69,8 @@ Section 6.
    * - gaucorr_cds
      - Cf 16 x 100 fF, reset res_high_po 69.6 kOhm with an LVT gate on the
        summing side, C_R and C_S 6 x 100 fF each floating between the
-       sides, behind native and LVT PMOS gates with half-width dummies
+       sides with 3 x 100 fF from each held node to ground, behind native
+       and LVT PMOS gates with half-width dummies
      - none
    * - gaucorr_bias
      - low-voltage cascode NMOS and PMOS references from iref, LVT PMOS

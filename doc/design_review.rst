@@ -49,8 +49,9 @@ Cf against the specification's wording.
        checked as drawn.
      - high
      - Each drawn block gets an analog configuration of its own.
-     - Not built yet: no layout exists. The drawn core and its
-       configurations stand in signoff/pending.
+     - signoff/gaucorr_ota.toml, gaucorr_cmfb.toml, gaucorr_cds.toml and
+       gaucorr_ctia.toml in CI: DRC, LVS, extraction and one row each;
+       the models configuration simulates the extracted leaves.
    * - 3
      - A bare transmission gate as the reset path leaves 31 to 46
        degrees in the reset phase.
@@ -137,7 +138,7 @@ Cf against the specification's wording.
        Failure notes 16 and 17 give the attempts.
      - psrr at every corner with its 20 seeds, on the extracted leaves;
        psrr_core on the whole extracted core in the gaucorr_ctia
-       configuration, where it is built (see signoff/pending).
+       configuration, at every corner with its 20 seeds.
    * - 13
      - The startup bench judged each case against its own final value,
        and a failed measure kept the previous case's figure, so a
@@ -200,9 +201,10 @@ Cf against the specification's wording.
      - The three drawn leaves are never assembled, so their wiring is
        neither checked nor extracted.
      - high
-     - The drawn core will be placed and routed as one gaucorr_ctia
+     - The three leaves are placed and routed as one gaucorr_ctia
        layout, with DRC, LVS and extraction on the whole.
-     - Not built yet: listed in signoff/pending with the layout.
+     - signoff/gaucorr_ctia.toml in CI: the supply rejection of the
+       whole extracted core with its 20 seeds at every corner.
    * - D1
      - The cell switch at L 0.15 reads 38 to 411 kOhm at slow_cold and
        vcm + 50 mV, because the halo raises its threshold.
@@ -228,3 +230,16 @@ Cf against the specification's wording.
      - Accepted for 15 dB of supply rejection; the noise row holds with
        0.29 mV to spare.
      - noise at every corner.
+   * - D5
+     - With C_R and C_S floating and nothing of the held nodes to
+       ground, each gate opening stepped their common mode by 160 mV,
+       and a ten-cell ramp's CDS value bent by 0.87% of a cell.
+     - medium
+     - 3 x 100 fF from each held node to ground (failure note 20).
+     - cds_switch at tt, outside CI; the CDS's injection row in CI.
+   * - D6
+     - The drawn CMFB kept 49.2 degrees of common-mode margin at
+       fast_hot, under the 50 degree row.
+     - high
+     - Zero network of 100 kOhm and 5.6 pF (failure note 21).
+     - cmfb_stb at every corner on the extracted leaves.

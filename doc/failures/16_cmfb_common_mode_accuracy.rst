@@ -58,6 +58,11 @@ and the poly resistors near 5 mV.
    * - Native cascodes, mirror resistors and bench DC paths of 10 MOhm
      - -31.2 to 17.6 mV, 11.9 sigma
      - 54.3 deg
+   * - As built: 15 kOhm mirror resistors, OTA and CMFB drawn and
+       extracted, all three corners (full run in a clean clone of
+       commit f6076d7)
+     - -33.2 to 27.2 mV
+     - 52.7 deg, after failure note 21
 
 Larger sense pairs load the attenuator taps, and a larger mirror adds a
 pole at its diode, so both cost the common-mode loop more margin than
@@ -68,8 +73,10 @@ Fix
 
 Native cascodes with their gates on cm_ctrl hold the drains of all four
 sense devices one native Vgs below cm_ctrl, so the pairs see equal drain
-voltages at every corner, and the mirror has 20 kOhm source resistors.
-The systematic error is now -4.6, 1.3 and 6.5 mV at slow_cold, tt and
-fast_hot. The bench DC paths went from 100 to 10 MOhm: the leakage of
+voltages at every corner, and the mirror has 15 kOhm source resistors,
+the value that centres the remaining error between slow_cold and
+fast_hot (10 kOhm gave -6.3 and +6.8 mV, 20 kOhm -8.0 and +5.1 mV with
+the OTA drawn). The drawn CMFB's own row reads 1.7, 6.9 and 7.5 mV at
+tt, slow_cold and fast_hot against its 10 mV. The bench DC paths went from 100 to 10 MOhm: the leakage of
 the cells and gates at 85 C had moved the summing nodes 18 mV off the
 outputs through 100 MOhm, a bench artefact that the check counted.
