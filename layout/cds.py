@@ -54,8 +54,22 @@ P_GATES = ["shs",   "shs_b", "shr_b", "shr",   "ctia_rst_b"]
 # phase lines: the x of the pair of risers from the n channel to the p
 # channel, one each side of the axis, and of the port at the bottom edge,
 # under one of the risers
-RISER_X = {"shr": 0.5, "shr_b": 1.5, "shs": 2.5, "shs_b": 3.5, "ctia_rst_b": 4.5}
+RISER_X = {"shr": 0.5, "shr_b": 1.5, "shs": 2.5, "shs_b": 3.5}
 PORT_X  = {"ctia_rst": 2.5, "shr": 0.5, "shr_b": -1.5, "shs": -0.5, "shs_b": 1.5, "ctia_rst_b": -2.5}
+
+# The reset PMOS gate has a small driver and is held while shs_b falls:
+# ctia_rst_b rises on met4 outside the phase risers, over a vss strip on
+# met3 that screens it from the phase tracks it crosses, and it has no
+# track in the n channel.
+RESET_X  = 6.5          # ctia_rst_b risers
+RESET_W  = 0.4          # their met4 width
+STRIP    = (4.3, 8.4)   # vss strip under them, met3, from and to
+JOG_Y    = 0.6          # ctia_rst_b from its port out to the left riser
+
+# The reset gates stand well apart from C_R's dummies: the summing node's
+# strips beside a held strip coupled more than all its crossings did.
+APART    = 8.0          # reset gates outward of the sample row
+OVERHANG = 2.0          # track screens either side of the side lines
 
 # routing
 TRACK  = 0.4   # met2 track width
@@ -66,7 +80,7 @@ RISER  = 1.0   # met4 side line width
 JUMPER = 0.3   # met2 under side lines
 RAIL   = 0.8   # met1 supply line width
 MARGIN = 1.2   # channel edge to row
-AXIS   = 5.6   # axis to the first ring of a half row
+AXIS   = 8.6   # axis to the first ring of a half row
 SIDE   = 2.0   # side line pitch
 EDGE   = 0.4   # port box depth at the cell edge
 
@@ -187,6 +201,21 @@ def jump(canvas, bus, x, under):
     canvas.wire("met2", [(sign * (near - 0.25), y), (sign * (far + 0.25), y)], JUMPER)
 
 
+def jump_end(canvas, bus, side, line):
+    """A met3 bus carried to the inner edge of a side line at line um, with the pad of a jump() there."""
+    near = line - RISER / 2 - 0.6
+    edge = um(bus.right) if side > 0 else um(bus.left)
+    canvas.rect("met3", edge, um(bus.bottom), side * (line - RISER / 2), um(bus.top))
+    canvas.via(side * (near - 0.25), um(bus.center().y), "met2", "met3", along="x")
+
+
+def screen(canvas, side, near, far, y0, y1, ties, reach=RISER / 2 + 0.15):
+    """A met3 vss plate over the side lines from near to far um, reach um past their axes, via3 up to the vss lines at ties."""
+    canvas.rect("met3", side * (near - reach), y0, side * (far + reach), y1)
+    for x in ties:
+        canvas.cuts("met3", db.Box(d.nm(side * x - RISER / 2), d.nm(y0), d.nm(side * x + RISER / 2), d.nm(y1)))
+
+
 def to_rail(canvas, bus, x):
     """A met3 bus carried sideways to a met1 supply line at x um, with a via stack on it."""
     half = d.nm(RAIL / 2)
@@ -218,15 +247,19 @@ def draw(canvas, kit):
     # ------------------------------------------------------------------
     # Gate rows and channels, bottom up
     # ------------------------------------------------------------------
-    ch_n = Channel(canvas, 1.0, ["ctia_rst", "ctia_rst_b", "shs_b", "shs", "shr_b", "shr"])
+    # ctia_rst lowest, so that only the phase ports cross it, and a vss
+    # track between it and the phases
+    ch_n = Channel(canvas, 0.0, ["ctia_rst", "gnd", "shs_b", "shs", "shr_b", "shr"])
     n_y = ch_n.top + height("reset_n") / 2
-    # held nodes nearest the rows with a vss shield between them, the output
-    # in the middle on one track for both rows
-    signals = ["vr", "gnd", "vs", "sum", "mid"]
+
+    # The summing node and the reset midpoint nearest the rows, where only
+    # their own stubs reach them; vss tracks part them from C_R, C_R from
+    # C_S and C_S from the output, in the middle on one track for both rows.
+    signals = ["sum", "mid", "gnd2", "vr", "gnd", "vs", "gnd3"]
     ch_s = Channel(canvas, n_y + height("reset_n") / 2,
                    ["lo." + net for net in signals] + ["ctia"] + ["hi." + net for net in reversed(signals)])
     p_y = ch_s.top + height("reset_p") / 2
-    ch_p = Channel(canvas, p_y + height("reset_p") / 2, ["shr", "shr_b", "shs", "shs_b", "ctia_rst_b"])
+    ch_p = Channel(canvas, p_y + height("reset_p") / 2, ["shr", "shr_b", "shs", "shs_b", "gnd", "ctia_rst_b"])
 
     n_row, p_row = {}, {}
     for side in (1, -1):
@@ -236,10 +269,12 @@ def draw(canvas, kit):
         for other in placed[1:]:
             thick += other.trans * other.device.cell.bbox()
         canvas.box("hvi", thick)  # hvi.2a: one thick-oxide region over the native gates, 0.4 um apart
-        placed.append(beside(canvas, mos["reset_n"], placed[-1], n_y, side, 1.5))
+        placed.append(beside(canvas, mos["reset_n"], placed[-1], n_y, side, APART))
         n_row[side] = placed
-        devices = [mos["sample_pd"], mos["sample_p"], mos["sample_p"], mos["sample_pd"], mos["reset_p"]]
-        p_row[side] = half_row(canvas, devices, p_y, side)
+        devices = [mos["sample_pd"], mos["sample_p"], mos["sample_p"], mos["sample_pd"]]
+        placed = half_row(canvas, devices, p_y, side)
+        placed.append(beside(canvas, mos["reset_p"], placed[-1], p_y, side, APART))
+        p_row[side] = placed
 
     # ------------------------------------------------------------------
     # Gates down to the n channel and up to the p channel
@@ -264,14 +299,37 @@ def draw(canvas, kit):
                 canvas.via(sign * x, channel.y(net), "met2", "met3", along="y")
                 phase[net].append((channel, sign * x))
     for net, x in PORT_X.items():
+        if net == "ctia_rst_b":
+            continue
         edge_line(canvas, "met3", x, 0.0, ch_n.y(net), LINE)
         canvas.via(x, ch_n.y(net), "met2", "met3", along="y")
         phase[net].append((ch_n, x))
+
+    # ctia_rst_b: port out to the left riser, risers on met4 over the vss strips
+    x = PORT_X["ctia_rst_b"]
+    edge_line(canvas, "met3", x, 0.0, JOG_Y + LINE / 2, LINE)
+    canvas.wire("met3", [(x, JOG_Y), (-RESET_X, JOG_Y)], LINE)
+    canvas.rect("met3", -RESET_X - 0.3, JOG_Y - 0.3, -RESET_X + 0.3, JOG_Y + 0.3)
+    canvas.cuts("met3", db.Box(d.nm(-RESET_X - 0.3), d.nm(JOG_Y - 0.3), d.nm(-RESET_X + 0.3), d.nm(JOG_Y + 0.3)))
+    strip_bottom = JOG_Y + 0.3 + 0.5
+    strip_top = ch_p.y("gnd") + 0.35
+    for sign in (1, -1):
+        x = sign * RESET_X
+        canvas.rect("met4", x - RESET_W / 2, JOG_Y - 0.3, x + RESET_W / 2, ch_p.y("ctia_rst_b"))
+        canvas.via(x, ch_p.y("ctia_rst_b"), "met2", "met4", along="x")
+        phase["ctia_rst_b"].append((ch_p, x))
+        canvas.rect("met3", sign * STRIP[0], strip_bottom, sign * STRIP[1], strip_top)
+        for channel in (ch_n, ch_p):
+            canvas.via(x, channel.y("gnd"), "met2", "met3", along="x")
+
     for net, taps in phase.items():
         for channel in (ch_n, ch_p):
             xs = [x for ch, x in taps if ch is channel]
             if xs:
                 channel.track(net, xs)
+    for channel in (ch_n, ch_p):
+        span = max(abs(x) for taps in phase.values() for ch, x in taps if ch is channel)
+        channel.track("gnd", [-span, span])
 
     # ------------------------------------------------------------------
     # Strips to the signal channel: n row below it, p row above it
@@ -339,14 +397,26 @@ def draw(canvas, kit):
             for track in ([net] if net == "ctia" else ["lo." + net, "hi." + net]):
                 ch_s.track(track, reach[(track, side)] + [side * x])
                 ch_s.land(track, side * x)
-        for group in ("lo.", "hi."):
-            inner = min(abs(x) for net in ("vr", "vs") for x in reach[(group + net, side)]) - 1.0
-            ch_s.track(group + "gnd", [side * inner, side * x_vss])
-            canvas.via(side * x_vss, ch_s.y(group + "gnd"), "met1", "met2", along="x")
+        for track in (name for name in ch_s.names if "gnd" in name):
+            ch_s.track(track, [side * RESET_X, side * x_vss])
+            canvas.via(side * x_vss, ch_s.y(track), "met1", "met2", along="x")
+            canvas.via(side * RESET_X, ch_s.y(track), "met2", "met3", along="x")
+
+        # vss on met3 between the held lines and the tracks that pass under
+        # them: the summing node, reset midpoint and output under both, C_R's
+        # tracks under C_S's line
+        for low, high, far, below, above in (("lo.sum", "lo.mid", x_guard, 1.0, 0.6),
+                                             ("hi.mid", "hi.sum", x_guard, 0.6, 1.0),
+                                             ("ctia",   "ctia",   x_guard, 0.6, 0.6),
+                                             ("lo.vr",  "lo.vr",  x_shield, 0.4, 0.4),
+                                             ("hi.vr",  "hi.vr",  x_shield, 0.4, 0.4)):
+            ties = [x for x in (x_shield, x_guard) if x <= far]
+            overhang = OVERHANG if far == x_guard else RISER / 2 + 0.15
+            screen(canvas, side, x_vs, far, ch_s.y(low) - below, ch_s.y(high) + above, ties, overhang)
 
         # sample capacitor buses to their lines, which run down to the bottom
         # edge with vss lines either side of C_R's. C_R's buses pass under
-        # C_S's line on met2, which couples less to it than met3. C_S's line
+        # C_S's line on met2, below a vss plate on met3. C_S's line
         # and its vss neighbour end under the hold's C_R buses, which reach
         # their line on met3 over those ends.
         for net, x in (("vr", x_vr), ("vs", x_vs), ("vss", x_shield)):
@@ -357,8 +427,17 @@ def draw(canvas, kit):
                         continue
                     if net == "vr" and buses is crs_buses:
                         jump(canvas, bus, side * x, [x_vs, x_shield])
+                        screen(canvas, side, x_vs, x_shield, um(bus.bottom), um(bus.top), [x_shield])
                     else:
                         extend(canvas, bus, side * x)
+
+        # The other side's C_R buses run on to the edge of C_S's line. That
+        # matches what this side's C_R adds to the line through its jumpers,
+        # tracks and stubs, so that a step of C_S kicks both reset levels alike.
+        other = "vr_" + ("p" if s == "n" else "n")
+        for (bus_net, _), bus in crs_buses.items():
+            if bus_net == other:
+                jump_end(canvas, bus, side, x_vs)
         extend(canvas, hold_buses["shield", "top"], side * x_shield)
         ends = {x_vs:     max(hold_buses[net, "top"].top for net in ("vs_p", "vs_n")),
                 x_shield: hold_buses["shield", "top"].top,
