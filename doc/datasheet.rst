@@ -168,9 +168,11 @@ A chip is 32 ticks, and every edge comes from one tick counter.
 =============
 
 Every row of the specification is given at the three corners in the
-results table of the README, which names the run that made it. The
-figures come from the schematic, with junction areas and the wire loads
-stated in the netlists.
+results tables of the README, which name the run that made them. The
+channel's figures come from the extracted OTA, CMFB and CDS network,
+with the cells, the bias, the drivers and the wiring between the leaves
+as netlists with junction areas and the wire loads they state; the drawn
+core's rows come from its extracted layouts alone.
 
 Figure 1 shows the sixteen unequal currents of the frames bench at tt,
 decoded against the applied ones, and Figure 2 the CTIA output noise of
@@ -242,10 +244,10 @@ every corner, is the row of the gaucorr_ctia configuration.
 7 Design benches and crossings
 ==============================
 
-The benches below were run outside CI during the design, by ngspice on
-the named decks in scratch folders, and their figures are typed from
-those logs. Every figure is from the schematic. ``make sweeps`` reruns
-them through ``signoff sim`` at the three corners.
+The design benches below are run outside CI by ``make sweeps``, through
+``signoff sim`` at the three corners on the extracted leaves. The table
+gives the figures of the run on the circuits of commit 632bb71 (layout of
+commit CDS_COMMIT for the CDS rows).
 
 .. list-table::
    :header-rows: 1
@@ -257,14 +259,9 @@ them through ``signoff sim`` at the three corners.
      - fast_hot
    * - ota_gain
      - least open-loop gain over vcm +/- 0.5 V (dB)
-     - 77.6
-     - 79.6
-     - 73.8
-   * - ota_loop
-     - OTA gain-bandwidth with its load (MHz)
-     - 23.6
-     - 23.8
-     - 24.0
+     - 76.5
+     - 77.8
+     - 73.0
    * - cell_ron
      - cell on-resistance at vcm + 50 mV (kOhm)
      - 2.57
@@ -276,15 +273,11 @@ them through ``signoff sim`` at the three corners.
      - 0.007
      - 14.5
    * - cds_switch
-     - signal-dependent sample injection, before normalisation (% FS)
-     - 0.041
-     - 0.111
-     - 0.023
-   * - cds_switch
-     - R Cf of the reset path (ns)
-     - 113
-     - 141
-     - 89
+     - R of the reset path (kOhm)
+     - 70.5
+     - 76.8
+     - 64.0
+CDS_ROWS
    * - bias_op
      - unit NMOS and PMOS current at 0.25 V (uA)
      - 10.08, 10.07
@@ -292,34 +285,111 @@ them through ``signoff sim`` at the three corners.
      - 10.16, 10.14
    * - bias_op
      - vcm low-pass time constant (us)
-     - 2.76
-     - 3.32
-     - 2.23
+     - 1.99
+     - 2.40
+     - 1.60
+   * - bias_startup
+     - bias and vcm settled after a 20 us ramp (us)
+     - 24.6
+     - 26.0
+     - 23.3
    * - cosim_smoke
      - shr, shs, ctia_rst and code edges after ctia_rst falls (ticks)
      - 1, 3, 8, 16, 17, 20
      - same
      - same
 
-The shortest bench of each block was also run at the crossings of the
-ranges. With ``signoff sim --at vdd=1.62`` at fast_hot on commit 795788a
-(schematic), the frames bench
-decodes within 0.081% of full scale (crosstalk 0.085%), ctia_stb reads
-67.9 degrees, cmfb_stb 62.2 degrees and startup 24.9 us. By hand, ss at
-85 C, ff at -40 C and 1.98 V, ss with low passives and ff with high
-passives were run on ota_gain, ota_loop, cmfb_stb, cell_ron, cds_switch
-and bias_op. Every figure held but one: ota_gain reads 69.9 dB at ff,
-85 C and 1.62 V against the 70 dB of the gain budget, which is listed in
-signoff/pending.
+ota_loop, the first cut's open-loop and loop-gain bench, finds no
+operating point since the compensation and CMFB changes; its figures are
+void and it stands in signoff/pending.
+
+The shortest bench of each block was run once more at the crossings of
+the supply, temperature and passive ranges by ``make crossings``
+(benches/crossings.toml, schematic, on the circuits of commit 632bb71).
+The table below gives the figures that each bench is there for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss, -40 C, 1.62 V
+     - ff, 85 C, 1.62 V, passives low
+     - ss, passives low
+     - ff, passives high
+     - ss, 85 C, 1.62 V
+   * - cell_ron, on-resistance (kOhm)
+     - 13.3
+     - 3.63
+     - 13.3
+     - 1.56
+     - 6.53
+   * - ota_gain, least gain over vcm +/- 0.5 V (dB)
+     - 79.4
+     - 69.7
+     - 79.2
+     - 74.0
+     - 73.9
+   * - cmfb_stb, phase margin (deg)
+     - 60.1
+     - 57.2
+     - 57.5
+     - 59.6
+     - 60.1
+   * - cmfb_stb, common-mode error (mV)
+     - -3.9
+     - 2.3
+     - -3.3
+     - 7.2
+     - -1.1
+   * - ctia_stb, phase margin (deg)
+     - 82.5
+     - 70.2
+     - 75.2
+     - 78.2
+     - 78.8
+   * - psrr, rejection at the held value, nominal (dB)
+     - 64.8
+     - 65.1
+     - 67.3
+     - 74.9
+     - 66.7
+   * - cds_switch, reset settling (ns)
+     - 642
+     - 667
+     - 649
+     - 771
+     - 701
+   * - cds_switch, ramp bow (% of a cell)
+     - 0.18
+     - 0.024
+     - 0.25
+     - 0.007
+     - 0.13
+   * - bias_op, vcm low-pass (us)
+     - 2.40
+     - 1.60
+     - 1.41
+     - 2.72
+     - 2.55
+   * - bias_op, vbp copy cascode Vds (V)
+     - 0.114
+     - 0.357
+     - 0.178
+     - 0.640
+     - 0.277
+
+Every figure held but one: ota_gain reads 69.7 dB at ff, 85 C and 1.62 V
+against the 70 dB of the gain budget, which is listed in
+signoff/pending. At that crossing the frames bench decodes within
+0.015% of full scale with 0.004% crosstalk (schematic, signoff sim on
+benches/crossings.toml, same commit), so the decode rows do not feel
+it.
 
 8 Open items
 ============
 
-The real-number model, the sequencer's own bench, reset test and OpenROAD
-flow, and the drawn core with its analog configurations are not built
+The real-number model and its rows, the sequencer's own bench, reset
+test and OpenROAD flow, and the model and logic faults are not built
 yet. Every such part, and each row that waits for it, stands in
-signoff/pending with its reason, and the rows marked extracted are judged
-on the schematic until the core is drawn. The supply-rejection row is
-pending too: its bench refuses two slow_cold mismatch samples whose
-summing nodes follow the CMFB's common-mode error beyond 50 mV from vcm
-(README, results).
+signoff/pending with its reason, as does the one crossing that misses
+the gain budget.
