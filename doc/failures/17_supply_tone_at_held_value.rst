@@ -50,6 +50,11 @@ Each attempt was run with signoff sim on the psrr bench, 20 seeds.
      - 57.0 dB
      - 63.2 dB
      - 62.4 dB
+   * - As built, with the leaves drawn and extracted (full run in a
+       clean clone of commit 3b11dd2)
+     - 55.8 dB
+     - 62.6 dB
+     - 62.1 dB
 
 The refused samples failed the bench's 50 mV operating-point check
 through the CMFB's common-mode error, mended as note 16 describes.

@@ -27,4 +27,6 @@ On a copy of the project whose startup deck held ctia_p of case a at
 ground through 10 Ohm, signoff sim at tt printed settle_a = none, the
 other four cases settled, and the row was not measured. The real bench
 then read 24.3 us at fast_hot (schematic, signoff sim on the circuits of
-commit 190cfe2).
+commit 190cfe2), and after failure note 19 24.3, 28.3 and 22.6 us at tt,
+slow_cold and fast_hot on the extracted leaves (full run in a clean
+clone of commit 3b11dd2).
