@@ -15,8 +15,8 @@ xctia  bus_p bus_n ctia_p ctia_n rst_t rst_b shr_t shr_b shs_t shs_b
 +      vr_p vr_n vs_p vs_n vcm vbn vbp vdd vss  gaucorr_ctia
 
 * Wiring between the leaves of the drawn core, from the extraction of the
-* assembled gaucorr_ctia (signoff run of gaucorr_ctia.toml, commit
-* 6ede6d9), less what the leaves' own extractions hold. cm_ctrl gets
+* assembled gaucorr_ctia (full run in a clean clone of commit 3b11dd2,
+* tt), less what the leaves' own extractions hold. cm_ctrl gets
 * 38 fF inside the core, under 1% of its 5.6 pF, and is left out here.
 cw_sum_p   bus_p   vss  7f
 cw_sum_n   bus_n   vss  7f
