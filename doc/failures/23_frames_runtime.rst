@@ -10,7 +10,7 @@ Cause
 -----
 
 Nine frames (the ten-cell and mixed frames added, 292 us of transient)
-on the extracted leaves took 11.5 minutes a corner in a sign-off run with
+with the OTA and CMFB extracted took 11.5 minutes a corner in a sign-off run with
 six runs at once, against the 8 minutes that the plan allows for the
 frames bench. The extracted netlists add several hundred capacitors to
 the deck, and every tick of the 16 MHz clock is an analog pulse with two
@@ -26,10 +26,10 @@ Attempts
    * - Change, run at tt with signoff sim
      - Time
      - Decode error
-   * - extracted leaves, none
+   * - OTA and CMFB extracted, none
      - 11.5 min
      - 0.023%
-   * - reltol 3e-4 in the frames deck
+   * - OTA and CMFB extracted, reltol 3e-4 in the frames deck
      - 9.9 min
      - 0.029%
    * - also the clock from a digital d_osc source
