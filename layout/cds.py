@@ -4,6 +4,7 @@
 import klayout.db as db
 
 import devices as d
+from devices import um
 
 # ----------------------------------------------------------------------
 # Sizes
@@ -83,10 +84,6 @@ MARGIN = 1.2   # channel edge to row
 AXIS   = 8.6   # axis to the first ring of a half row
 SIDE   = 2.0   # side line pitch
 EDGE   = 0.4   # port box depth at the cell edge
-
-
-def um(value):
-    return value / 1000
 
 
 # ----------------------------------------------------------------------

@@ -6,6 +6,7 @@ import collections
 import klayout.db as db
 
 import devices as d
+from devices import um
 
 # ----------------------------------------------------------------------
 # Sizes
@@ -44,10 +45,6 @@ STUB   = 0.32  # met3 stub width
 MARGIN = 1.2   # channel edge to row
 GAP    = 0.4   # ring to ring in a row
 LANE   = 1.0   # lane pitch
-
-
-def um(value):
-    return value / 1000
 
 
 # ----------------------------------------------------------------------

@@ -6,6 +6,7 @@ import klayout.db as db
 import cds
 import cmfb
 import devices as d
+from devices import um
 import ota
 
 # ----------------------------------------------------------------------
@@ -50,10 +51,6 @@ RAIL    = 1.6    # vdd lane and rail width
 TAP_Y   = 100.0  # OTA output stubs tapped this far above the OTA origin
 BOTTOM  = 2.7    # vdd rail band under the CDS
 PORT    = 0.4    # port box depth at the core edge
-
-
-def um(value):
-    return value / 1000
 
 
 # ----------------------------------------------------------------------

@@ -65,6 +65,11 @@ def nm(value):
     return int(round(value * 1000 / GRID)) * GRID
 
 
+def um(value):
+    """Database units back to um."""
+    return value / 1000
+
+
 def snap(value):
     return int(round(value / GRID)) * GRID
 

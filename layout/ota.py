@@ -4,6 +4,7 @@
 import klayout.db as db
 
 import devices as d
+from devices import um
 
 # ----------------------------------------------------------------------
 # Sizes
@@ -39,10 +40,6 @@ STUB   = 0.4   # met3 stub width
 RISER  = 0.5   # met4 width from the Miller bottom plates to the cascode nodes
 MARGIN = 1.2   # channel edge to row
 GAP    = 0.4   # ring to ring in a row
-
-
-def um(value):
-    return value / 1000
 
 
 # ----------------------------------------------------------------------
