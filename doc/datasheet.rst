@@ -44,8 +44,10 @@ poly divider behind a 2.0 us low-pass.
 
 The channel contains the five analog blocks below, one subcircuit a file
 in spice/, and sky130_fd_sc_hd inverters as switch drivers. The currents
-are the schematic's operating points at tt, from the design benches of
-Section 6.
+are the schematic's operating points at tt, read on the design benches
+of the first cut (commit a7ba045); they were not read again after this
+cut's changes, none of which moved a bias or tail device. The channel
+draws 0.49 mW at tt in the frames bench (README, results).
 
 .. list-table::
    :header-rows: 1

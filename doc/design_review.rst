@@ -182,10 +182,11 @@ Cf against the specification's wording.
        Cf is 1.6 pF, because 1.2 pF would need 1.33 V of differential
        swing at full scale.
      - note
-     - None. With the noise bench's 0.47 to 0.51 mV after CDS, the
-       decoded SNR is 20 log(full scale / (noise / 4)): 51.6 dB at
-       slow_cold (Cf at cap high), 52.5 dB at tt and 53.3 dB at
-       fast_hot, against 46 dB binding and 52 dB stretch.
+     - None. With the noise rows of the clean-clone run of commit
+       3b11dd2 (0.45 to 0.48 mV after CDS, extracted leaves), the
+       decoded SNR is 20 log(full scale / (noise / 4)): 51.8 dB at
+       slow_cold (Cf 1.83 pF at cap high), 52.8 dB at tt and 53.7 dB at
+       fast_hot (1.39 pF), against 46 dB binding and 52 dB stretch.
      - snr row of the model, not built yet (signoff/pending).
    * - R1
      - With every cell at 50 nA, chip 0 plus the reset pedestal moves
@@ -225,10 +226,11 @@ Cf against the specification's wording.
      - frames at every corner; cds_switch, run outside CI.
    * - D4
      - Miller capacitors on the cascode sources raised the noise after
-       CDS at 85 C from 0.378 to 0.483 mV at tt.
+       CDS at 85 C from 0.378 to 0.483 mV at tt (noise bench, schematic,
+       signoff sim on the working tree of commit 57e0d13).
      - low
      - Accepted for 15 dB of supply rejection; the noise row holds with
-       0.29 mV to spare.
+       0.32 mV to spare (0.48 mV at fast_hot, run of commit 3b11dd2).
      - noise at every corner.
    * - D5
      - With C_R and C_S floating and nothing of the held nodes to

@@ -24,7 +24,8 @@ found by reading the tone at each node of the integrating phase.
 Attempts
 --------
 
-Each attempt was run with signoff sim on the psrr bench, 20 seeds.
+Each attempt was run with signoff sim on the psrr bench, 20 seeds,
+on the working tree between commits ab3de71 and 57e0d13 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +70,6 @@ input pair holds to ground, and the output common-mode tone falls below
 -40 dB. The CTIA phase margins stay above 64 degrees.
 
 The indirect compensation raised the CDS noise at 85 C from 0.378 to
-0.483 mV at tt (noise bench, schematic). Its cause was not isolated: a
+0.483 mV at tt (noise bench, schematic, same working tree). Its cause was not isolated: a
 cascode twice as wide and a Cc 38% larger each moved it by under 5%. The
 noise row (0.8 mV) and the decoded SNR row hold.

@@ -18,7 +18,7 @@ the step into a differential error that grows with the output level. On
 the cds_switch bench the CDS value of a ramp at the ten-cell slope bent
 by 0.87% of a cell's full scale from the line through its smaller slopes,
 against 0.024% with the grounded capacitors of the first cut (schematic,
-signoff sim at tt). The drawn CDS's own injection row read a bow of
+signoff sim at tt on the circuits of commit f6076d7). The drawn CDS's own injection row read a bow of
 0.015% of its span and the frames bench on the schematic CDS still
 decoded within 0.04%, so no row was missed.
 
@@ -26,7 +26,8 @@ Attempts
 --------
 
 A bench-only capacitor from each held node to ground, at tt (ramp bow)
-and slow_cold with its 20 seeds (supply rejection, schematic):
+and slow_cold with its 20 seeds (supply rejection), schematic, signoff
+sim on the working tree of commit f6076d7:
 
 .. list-table::
    :header-rows: 1

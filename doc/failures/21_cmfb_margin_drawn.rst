@@ -10,8 +10,8 @@ Cause
 -----
 
 With the OTA and CMFB extracted, cmfb_stb read 49.2 degrees at fast_hot
-against the 50 degree row (sign-off run of the models configuration,
-outside CI); the schematic CMFB had read 54.9 degrees with the drawn
+against the 50 degree row (sign-off run of the models configuration on
+commit 6497494, outside CI); the schematic CMFB had read 54.9 degrees with the drawn
 OTA. The parasitics of the drawn mirror and attenuator taps add phase
 near the 1.5 MHz crossover, which the zero of 120 kOhm and 4 pF did not
 cover.
@@ -20,7 +20,10 @@ Attempts
 --------
 
 Each attempt was drawn and extracted, and cmfb_stb run at the three
-corners with signoff sim (worst of vcm and full swing).
+corners with signoff sim (worst of vcm and full swing), on the working
+tree of commit 6497494 with the OTA and CMFB drawn. The fix then read
+52.7, 52.3 and 51.5 degrees at tt, slow_cold and fast_hot with all three
+leaves drawn, in the clean-clone run of commit 3b11dd2.
 
 .. list-table::
    :header-rows: 1
