@@ -40,3 +40,24 @@ def test_empty_values_fail(tmp_path):
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         results.read_values(path)
+
+
+@pytest.mark.parametrize("figure, source", [("model.snr_db", "model, block runs on extracted leaves"),
+                                            ("logic.bench_failures", "RTL in Icarus"),
+                                            ("frames.decode_error_pct", "extracted leaves")])
+def test_source_follows_the_bench(tmp_path, figure, source):
+    path = write(tmp_path / "values.csv", [("row", "tt", 1.0)])
+    rows = [{"name": "row", "figure": figure, "max": 2}]
+    assert results.table(results.read_values(path), rows, "extracted leaves").endswith(f"| {source} |")
+
+
+def test_datasheet_table_holds_every_corner(tmp_path):
+    path = write(tmp_path / "values.csv", [("noise", "tt", 0.3), ("noise", "slow_cold", 0.4), ("noise", "fast_hot", 0.5)])
+    text = results.sheet_table(results.read_values(path), ROWS[1:], "extracted leaves")
+    assert text.splitlines()[:4] == ["", ".. list-table::", "   :header-rows: 1", ""]
+    assert "   * - noise\n     - at most 0.8\n     - mV\n     - 0.3\n     - 0.4\n     - 0.5\n     - extracted leaves" in text
+
+
+def test_missing_markers_fail():
+    with pytest.raises(ValueError, match="datasheet.rst"):
+        results.replace("no markers here", "channel", "", results.SHEET_MARKERS, "datasheet.rst")
