@@ -2,9 +2,9 @@
 .. datasheet.rst  gaucorr row channel datasheet
 .. ---------------------------------------------------------------------
 
-=====================================
+======================================
 gaucorr orthogonally coded row channel
-=====================================
+======================================
 
 1 Design
 ========
