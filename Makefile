@@ -91,6 +91,10 @@ crossings: all $(VENV)/ready
 # ----------------------------------------------------------------------
 # datasheet table and plots from the last sign-off run
 # ----------------------------------------------------------------------
+# The plots name the run by RUN_LABEL, which defaults to the checked-out
+# commit, so give it when the run was made on another one.
+RUN_LABEL ?= commit $(shell git log -1 --format='%h of %cs')
+
 datasheet: $(VENV)/ready
 	$(PYTHON) -m gaucorr.results build/signoff
-	$(PYTHON) -m gaucorr.plots build/signoff/gaucorr/spec
+	$(PYTHON) -m gaucorr.plots --label "$(RUN_LABEL)" build/signoff/gaucorr/spec

@@ -26,6 +26,8 @@ gaucorr cmfb_stb bench: common-mode loop gain at vcm and at full swing
 * own common-mode loop inside the measurement.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save ctia_p ctia_n sum_p sum_n vcm vout_p#branch vout_n#branch
 
 * ----------------------------------------------------------------------
@@ -58,6 +60,7 @@ let loop_deg = 180 / pi * cph(loop)
 if loop_deg[0] > 90
   let loop_deg = loop_deg - 360
 end
+wrdata cmfb_loop_vcm.dat loop_db loop_deg
 meas ac crossing_vcm when loop_db=0 fall=1
 meas ac phase_vcm find loop_deg at=crossing_vcm
 let margin_vcm = 180 + phase_vcm
@@ -99,6 +102,7 @@ let loop_deg = 180 / pi * cph(loop)
 if loop_deg[0] > 90
   let loop_deg = loop_deg - 360
 end
+wrdata cmfb_loop_swing.dat loop_db loop_deg
 meas ac crossing_swing when loop_db=0 fall=1
 meas ac phase_swing find loop_deg at=crossing_swing
 let margin_swing = 180 + phase_swing

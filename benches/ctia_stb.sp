@@ -19,6 +19,8 @@ gaucorr ctia_stb bench: differential CTIA loop gain in both phases
 * the injection error stays small at the crossover.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save sum_p sum_n gp gn
 
 * reset phase
@@ -28,6 +30,7 @@ ac dec 50 10k 1g
 let loop = -(v(sum_n) - v(sum_p)) / (v(gp) - v(gn))
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata ctia_loop_reset.dat loop_db loop_deg
 meas ac crossing_reset when loop_db=0 fall=1
 meas ac phase_reset find loop_deg at=crossing_reset
 let margin_reset = 180 + phase_reset
@@ -40,6 +43,7 @@ ac dec 50 10k 1g
 let loop = -(v(sum_n) - v(sum_p)) / (v(gp) - v(gn))
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata ctia_loop_integrate.dat loop_db loop_deg
 meas ac crossing_integrate when loop_db=0 fall=1
 meas ac phase_integrate find loop_deg at=crossing_integrate
 let margin_integrate = 180 + phase_integrate

@@ -105,6 +105,8 @@ xe      vdd_e  iref_e  out_pe out_ne  idle_channel
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set cases = ( a b c d e )
 set saved = ""
 foreach case $cases
@@ -118,6 +120,7 @@ let worst = 0
 let complete = 1
 foreach case $cases
   let cm = (v(out_p$case) + v(out_n$case)) / 2
+  wrdata startup_{$case}.dat cm-target v(out_p$case) v(out_n$case) @m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] @m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id]
   let off_cm = abs(cm - target) / 0.01
   let off_diff = abs(v(out_p$case) - v(out_n$case)) / 0.01
   let off_n = abs(@m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] - 10u) / 0.2u

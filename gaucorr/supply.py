@@ -40,6 +40,30 @@ def rejection_db(record, frequency=TONE):
     return float(20 * np.log10(abs(supply) / abs(output)))
 
 
+def rejection_curve(record):
+    """Rejection at every frequency of the record, in dB."""
+    frequency = waves.scale(record)
+    supply = record["re_vdd"] + 1j * record["im_vdd"]
+    output = record["re_held"] + 1j * record["im_held"]
+    if np.any(supply == 0):
+        raise RejectionError("no tone on VDD at some frequency")
+    if np.any(output == 0):
+        raise RejectionError("held value is exactly zero, so the record is not a simulation")
+    return frequency, 20 * np.log10(np.abs(supply) / np.abs(output))
+
+
+def worst_curve(records):
+    """The least rejection at each frequency over several records."""
+    if not records:
+        raise RejectionError("no records to take the worst of")
+    curves = [rejection_curve(record) for record in records]
+    frequency = curves[0][0]
+    for axis, _ in curves[1:]:
+        if axis.shape != frequency.shape or not np.allclose(axis, frequency, rtol=1e-9):
+            raise RejectionError("the records have different frequencies")
+    return frequency, np.min([figure for _, figure in curves], axis=0)
+
+
 def check_swing(record, swing, tolerance=0.05):
     """The outputs must sit apart by twice the intended swing."""
     apart = abs(float(record["v(ctia_p)"][0]) - float(record["v(ctia_n)"][0]))

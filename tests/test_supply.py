@@ -101,3 +101,55 @@ def test_main_needs_both_sides(tmp_path):
     (tmp_path / "psrr_op_low.dat").unlink()
     with pytest.raises(waves.RecordError):
         supply.main([str(tmp_path)])
+
+
+# ----------------------------------------------------------------------
+# rejection against frequency
+# ----------------------------------------------------------------------
+def rising_record(held_at_tone, supply_tone=1.0):
+    """Held tone growing 20 dB a decade through held_at_tone at 1 MHz."""
+    record = ac_record(held_at_tone, supply_tone)
+    ratio = record["frequency"] / supply.TONE
+    record["re_held"] = record["re_held"] * ratio
+    record["im_held"] = record["im_held"] * ratio
+    return record
+
+
+def test_curve_known_answer():
+    frequency, figure = supply.rejection_curve(rising_record(0.01))
+    assert np.allclose(figure, 40.0 - 20 * np.log10(frequency / 1e6), atol=1e-9)
+    assert figure[0] == pytest.approx(60.0, abs=1e-9)
+    assert figure[-1] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_curve_agrees_with_the_tone_figure():
+    record = rising_record(0.006 + 0.008j, supply_tone=0.5)
+    frequency, figure = supply.rejection_curve(record)
+    assert np.interp(supply.TONE, frequency, figure) == pytest.approx(supply.rejection_db(record), abs=1e-9)
+
+
+def test_curve_zero_output_fails():
+    record = ac_record(0.01)
+    record["re_held"][5] = record["im_held"][5] = 0.0
+    with pytest.raises(supply.RejectionError, match="zero"):
+        supply.rejection_curve(record)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_curve_in_either_order(order):
+    flat, rising = ac_record(0.002), rising_record(0.01)
+    frequency, worst = supply.worst_curve([flat, rising][::order])
+    assert worst[0] == pytest.approx(53.979, abs=1e-3)
+    assert worst[-1] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_worst_curve_needs_matching_frequencies():
+    shifted = ac_record(0.01)
+    shifted["frequency"] = shifted["frequency"] * 1.01
+    with pytest.raises(supply.RejectionError, match="different frequencies"):
+        supply.worst_curve([ac_record(0.01), shifted])
+
+
+def test_worst_curve_of_nothing_fails():
+    with pytest.raises(supply.RejectionError):
+        supply.worst_curve([])
