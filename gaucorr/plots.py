@@ -78,8 +78,11 @@ def netlist(run):
         text = (run / "cells.spice").read_text()
     except OSError as error:
         raise PlotError(f"cannot read {run / 'cells.spice'}: {error.strerror}") from error
-    extracted = set(re.findall(r"^\* (\w+), extracted by Magic", text, re.MULTILINE))
-    return "extracted leaves" if all(cell in extracted for cell in results.CORE) else "schematic"
+    listed = dict(re.findall(r"^\* (\w+)(, extracted by Magic)?$", text, re.MULTILINE))
+    missing = [cell for cell in results.CORE if cell not in listed]
+    if missing:
+        raise PlotError(f"{run / 'cells.spice'} does not name {', '.join(missing)}")
+    return "extracted leaves" if all(listed[cell] for cell in results.CORE) else "schematic"
 
 
 def temperature(run):

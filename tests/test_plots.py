@@ -98,6 +98,12 @@ def test_cells_netlist_missing_fails(tmp_path):
         generate(tmp_path / "spec", tmp_path / "img")
 
 
+def test_cells_netlist_without_the_leaves_fails(tmp_path):
+    loop_run(tmp_path / "spec" / "cmfb_stb" / "tt", cells="* gaucorr_ota, extracted by Magic\n")
+    with pytest.raises(plots.PlotError, match="does not name gaucorr_cmfb, gaucorr_cds"):
+        generate(tmp_path / "spec", tmp_path / "img")
+
+
 def test_unknown_plot_fails(tmp_path):
     loop_run(tmp_path / "spec" / "cmfb_stb" / "tt")
     with pytest.raises(plots.PlotError, match="no plot named"):
