@@ -19,7 +19,7 @@ CROSSES  := ss_cold_low_vdd ff_hot_low_vdd ss_passives_low ff_passives_high ss_h
 # bench posts run python3 from the project's own environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings
+.PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings logic flow
 
 all: $(COSIM) layout
 
@@ -69,6 +69,13 @@ budget: $(VENV)/ready
 # ----------------------------------------------------------------------
 $(BENCHES) $(DESIGN): all $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# sequencer bench and reset test, and the OpenROAD flow into build/flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 decode: all $(VENV)/ready
 	signoff sim $(CONFIG) frames --corner $(CORNER)

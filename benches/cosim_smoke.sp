@@ -49,8 +49,9 @@ abridge_out [ctia_rst_d shr_d shs_d frame_start_d code5_d]
 * Reset is released at 200 ns and the clock edge at 250.5 ns is tick 1.
 * run, high from 500 ns, is sampled at tick 20 (1438 ns), so the first
 * active chip starts at 2188 ns. The bridge brings ctia_rst up from 0 V
-* at the start, which td skips.
-.meas tran ctia_rst_fall   when v(ctia_rst)={vhalf}    fall=1
+* at the start, and ctia_rst is unknown (vhalf) until the second clock
+* edge of reset, which td skips.
+.meas tran ctia_rst_fall   when v(ctia_rst)={vhalf}    fall=1 td=150n
 .meas tran shr_rise        when v(shr)={vhalf}         rise=1
 .meas tran shr_fall        when v(shr)={vhalf}         fall=1
 .meas tran shs_rise        when v(shs)={vhalf}         rise=1

@@ -102,15 +102,35 @@ module gaucorr_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ctia_rst <= 1'b1;
-            shr      <= 1'b0;
-            shs      <= 1'b0;
+            shr <= 1'b0;
+            shs <= 1'b0;
         end else begin
+            shr <= active_next && (tick_next >= TICK_SHR_RISE)
+                               && (tick_next <  TICK_SHR_FALL);
+            shs <= active_next && (tick_next >= TICK_SHS_RISE)
+                               && (tick_next <  TICK_SHS_FALL);
+        end
+    end
+
+    // rst_n drops shr, shs and the code at once, but ctia_rst holds on the
+    // first clock edge and rises on the second, so the reset PMOS turns on
+    // at least a clock after the sample gates are off. rst_n must stay low
+    // for a clock period or longer.
+    logic reset_seen;
+
+    always_ff @(posedge clk or posedge rst_n) begin
+        if (rst_n) begin
+            reset_seen <= 1'b0;
+        end else begin
+            reset_seen <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (reset_seen) begin
+            ctia_rst <= 1'b1;
+        end else if (rst_n) begin
             ctia_rst <= !(active_next && (tick_next < TICK_RST_RISE));
-            shr      <= active_next && (tick_next >= TICK_SHR_RISE)
-                                    && (tick_next <  TICK_SHR_FALL);
-            shs      <= active_next && (tick_next >= TICK_SHS_RISE)
-                                    && (tick_next <  TICK_SHS_FALL);
         end
     end
 
