@@ -174,9 +174,18 @@ Cf against the specification's wording.
        shs and changes the codes at once, so reset and sample overlap
        after the drivers.
      - low
-     - Left to the sequencer's self-checking bench, which is not built
-       yet.
-     - Not built yet: listed in signoff/pending.
+     - rst_n drops shr and shs and sets the code to 16'hFFFF at once.
+       ctia_rst has no asynchronous reset. It holds on the first clock
+       edge after rst_n falls and closes on the second, one to two
+       clocks after the sample gates open, so rst_n must stay low for a
+       clock period or longer.
+     - logic at tt: the sequencer bench asserts rst_n at fifteen ticks
+       of an active chip, 1 ns after and 1.5 ns before the clock edge,
+       and requires ctia_rst to close a clock or more after shr and shs
+       open. The RTL before the fix gave bench_failures = 24, with
+       ctia_rst closing 1 ns after shr or shs opened, and the mended RTL gives
+       0 (signoff sim, commit 61b9017). Failure note 24 gives a first
+       fix that the bench rejected.
    * - C1
      - The specification asks Cf near 1.2 pF or less for the SNR row;
        Cf is 1.6 pF, because 1.2 pF would need 1.33 V of differential
