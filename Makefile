@@ -9,17 +9,19 @@ JOBS     ?= $(shell nproc)
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 COSIM    := build/cosim/gaucorr_sequencer_cosim.vvp
-BENCHES  := frames ctia_stb cmfb_stb psrr noise startup
+BENCHES  := frames ctia_stb cmfb_stb psrr noise startup model
 DESIGN   := ota_gain ota_loop cell_ron cds_switch bias_op bias_startup cosim_smoke
 CORNERS  := tt slow_cold fast_hot
 CROSSING := benches/crossings.toml
 CROSSED  := cell_ron ota_gain cmfb_stb cds_switch bias_op ctia_stb psrr
 CROSSES  := ss_cold_low_vdd ff_hot_low_vdd ss_passives_low ff_passives_high ss_hot_low_vdd
+MODEL_PAR = build/signoff/gaucorr.sim.model/spec/model/$(CORNER)/model.par
 
 # bench posts run python3 from the project's own environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings
+.PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings \
+        linearity averaging
 
 all: $(COSIM) layout
 
@@ -94,3 +96,17 @@ crossings: all $(VENV)/ready
 datasheet: $(VENV)/ready
 	$(PYTHON) -m gaucorr.results build/signoff
 	$(PYTHON) -m gaucorr.plots build/signoff/gaucorr/spec
+
+# ----------------------------------------------------------------------
+# long model records, parameters from the model bench at CORNER
+# ----------------------------------------------------------------------
+# The model bench writes the parameter file; make model CORNER=...
+# refreshes it after a design change.
+$(MODEL_PAR):
+	$(MAKE) model CORNER=$(CORNER)
+
+linearity: $(VENV)/ready $(MODEL_PAR)
+	$(PYTHON) -m gaucorr.records linearity $(MODEL_PAR) build/linearity_$(CORNER).txt
+
+averaging: $(VENV)/ready $(MODEL_PAR)
+	$(PYTHON) -m gaucorr.records averaging $(MODEL_PAR) build/averaging_$(CORNER).txt

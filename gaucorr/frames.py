@@ -115,12 +115,12 @@ def chip_starts(time, reset_gate, vdd):
     return starts
 
 
-def frame_values(record):
-    """Decoded values of each frame in the plan, from the bench record."""
+def chip_values(record, needed, prefix="xdut."):
+    """CDS values of the first needed chips of a bench record, each read
+    READ_TICK ticks after ctia_rst opens, with frame_start checked."""
     time = waves.scale(record)
     vdd = float(np.median(record["v(vdd)"]))
-    starts = chip_starts(time, record["v(xdut.rst_t)"], vdd)
-    needed = len(FRAMES) * codes.CHIPS
+    starts = chip_starts(time, record[f"v({prefix}rst_t)"], vdd)
     if len(starts) < needed:
         raise FrameError(f"record holds {len(starts)} chips, the plan needs {needed}")
 
@@ -138,7 +138,12 @@ def frame_values(record):
     expected = np.arange(needed) % codes.CHIPS == 0
     if np.any(first != expected):
         raise FrameError("frame_start is out of step with the chips of the record")
+    return value
 
+
+def frame_values(record):
+    """Decoded values of each frame in the plan, from the bench record."""
+    value = chip_values(record, len(FRAMES) * codes.CHIPS)
     return {frame: decode(value[n * codes.CHIPS:(n + 1) * codes.CHIPS]) for n, frame in enumerate(FRAMES)}
 
 
