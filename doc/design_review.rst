@@ -184,8 +184,8 @@ Cf against the specification's wording.
        and requires ctia_rst to close a clock or more after shr and shs
        open. The RTL before the fix gave bench_failures = 24, with
        ctia_rst closing 1 ns after shr or shs opened, and the mended RTL gives
-       0 (signoff sim, commit 61b9017). Failure note 24 gives a first
-       fix that the bench rejected.
+       0 (signoff sim, commit 61b9017). The failure note Counter left
+       running on reset entry gives a first fix that the bench rejected.
    * - C1
      - The specification asks Cf near 1.2 pF or less for the SNR row;
        Cf is 1.6 pF, because 1.2 pF would need 1.33 V of differential
