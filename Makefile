@@ -15,7 +15,7 @@ CORNERS  := tt slow_cold fast_hot
 CROSSING := benches/crossings.toml
 CROSSED  := cell_ron ota_gain cmfb_stb cds_switch bias_op ctia_stb psrr
 CROSSES  := ss_cold_low_vdd ff_hot_low_vdd ss_passives_low ff_passives_high ss_hot_low_vdd
-MODEL_PAR = build/signoff/gaucorr.sim.model/spec/model/$(CORNER)/model.par
+MODEL_PAR ?= build/signoff/gaucorr.sim.model/spec/model/$(CORNER)/model.par
 
 # bench posts run python3 from the project's own environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -103,16 +103,20 @@ crossings: all $(VENV)/ready
 # The plots name the run by RUN_LABEL, which defaults to the checked-out
 # commit, so give it when the run was made on another one.
 RUN_LABEL ?= commit $(shell git log -1 --format='%h of %cs')
+# the model's linearity plot takes the sweeps that make linearity left
+SWEEPS = $(wildcard build/linearity_*.dat)
 
 datasheet: $(VENV)/ready
 	$(PYTHON) -m gaucorr.results build/signoff
-	$(PYTHON) -m gaucorr.plots --label "$(RUN_LABEL)" build/signoff/gaucorr/spec
+	$(PYTHON) -m gaucorr.plots --label "$(RUN_LABEL)" build/signoff/gaucorr/spec \
+	    $(if $(SWEEPS),--linearity $(SWEEPS))
 
 # ----------------------------------------------------------------------
 # long model records, parameters from the model bench at CORNER
 # ----------------------------------------------------------------------
 # The model bench writes the parameter file; make model CORNER=...
-# refreshes it after a design change.
+# refreshes it after a design change. MODEL_PAR may name the file of a
+# sign-off run instead, build/signoff/gaucorr/spec/model/CORNER/model.par.
 $(MODEL_PAR):
 	$(MAKE) model CORNER=$(CORNER)
 

@@ -251,6 +251,41 @@ def startup_plot(runs):
     return figure
 
 
+def read_sweep(path):
+    """Corner and decoded sweep of a linearity record of the model."""
+    lines = Path(path).read_text().splitlines()
+    corner = next((line.split()[2] for line in lines if line.startswith("# corner ")), None)
+    if corner not in CORNERS:
+        raise PlotError(f"{path} names none of the corners {', '.join(CORNERS)}")
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if len(rows) < 2 or rows[0].split() != ["applied_nA"] + [f"cell{cell}_nA" for cell in range(codes.CELLS)]:
+        raise PlotError(f"{path} is not a linearity sweep")
+    try:
+        table = np.array([[float(word) for word in row.split()] for row in rows[1:]])
+    except ValueError:
+        raise PlotError(f"{path} holds a line that is not numbers") from None
+    if table.shape[1] != 1 + codes.CELLS:
+        raise PlotError(f"{path} has rows of {table.shape[1]} numbers")
+    return corner, table
+
+
+def linearity_plot(sweeps):
+    figure, axis = plt.subplots(figsize=WIDE)
+    full_scale = frames.FULL_SCALE * 1e9
+    for corner, table in sweeps.items():
+        applied = table[:, 0]
+        for cell in range(codes.CELLS):
+            error = 100 * (table[:, 1 + cell] - applied) / full_scale
+            axis.plot(applied, error, color=COLOURS[corner], linestyle=LINES[corner], linewidth=0.8,
+                      label=corner if cell == 0 else None)
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("applied current of the swept cell (nA)")
+    axis.set_ylabel("decoded - applied (% of full scale)")
+    axis.legend(fontsize=7)
+    figure.suptitle("Model, decoded linearity of each cell, the others at half scale", fontsize=10)
+    return figure
+
+
 # a plot: its file name, its bench, and the function drawing it from the runs by corner
 PLOTS = {
     "decode_tt": ("frames", decode_plot),
@@ -279,11 +314,13 @@ def run_label(options):
 
 def arguments_parser():
     parser = argparse.ArgumentParser(prog="python3 -m gaucorr.plots")
-    parser.add_argument("runs", nargs="+", help="spec folders of sign-off or bench runs")
+    parser.add_argument("runs", nargs="*", help="spec folders of sign-off or bench runs")
     named = parser.add_mutually_exclusive_group(required=True)
     named.add_argument("--label", help="the run, as commit and date")
     named.add_argument("--label-file", help="file whose first line is the run label")
     parser.add_argument("--only", help=f"plots with commas between them, of {', '.join(PLOTS)}")
+    parser.add_argument("--linearity", nargs="+", metavar="SWEEP",
+                        help="decoded sweeps of make linearity, one a corner, for model_linearity")
     parser.add_argument("--out", default=str(IMAGES), help="folder for the PNG files")
     return parser
 
@@ -291,10 +328,14 @@ def arguments_parser():
 def main(arguments):
     options = arguments_parser().parse_args(arguments)
     label = run_label(options)
-    names = options.only.split(",") if options.only else list(PLOTS)
+    names = options.only.split(",") if options.only else list(PLOTS) if options.runs else []
     unknown = [name for name in names if name not in PLOTS]
     if unknown:
         raise PlotError(f"no plot named {', '.join(unknown)}")
+    if names and not options.runs:
+        raise PlotError(f"{', '.join(names)} need run folders")
+    if not names and not options.linearity:
+        raise PlotError("nothing to draw: give run folders or --linearity")
 
     # every figure is drawn before any file is written
     drawn = {}
@@ -306,6 +347,17 @@ def main(arguments):
         figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
         figure.tight_layout(rect=(0, CAPTION_INCHES / figure.get_figheight(), 1, 1))
         drawn[name] = (figure, text)
+
+    if options.linearity:
+        sweeps = dict(read_sweep(path) for path in options.linearity)
+        if len(sweeps) != len(options.linearity):
+            raise PlotError("two linearity sweeps at one corner")
+        sweeps = {corner: sweeps[corner] for corner in CORNERS if corner in sweeps}
+        text = f"model linearity record at {', '.join(sweeps)}, parameters of the model bench, run of {label}"
+        figure = linearity_plot(sweeps)
+        figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
+        figure.tight_layout(rect=(0, CAPTION_INCHES / figure.get_figheight(), 1, 1))
+        drawn["model_linearity"] = (figure, text)
 
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,8 @@ parameters that the model bench fitted at one corner:
     python3 -m gaucorr.records linearity PARAMETERS RESULTS
     python3 -m gaucorr.records averaging PARAMETERS RESULTS
 
-Each writes RESULTS (text), prints its figures and exits 1 on a miss."""
+Each writes RESULTS (text), prints its figures and exits 1 on a miss;
+linearity also writes the decoded sweep beside it (.dat) for the plot."""
 
 import sys
 from pathlib import Path
@@ -72,10 +73,36 @@ def linearity(levels, decoded):
     return inl, error
 
 
+def parameter_corner(parameter_path):
+    """Corner named in the parameter file's heading by the model bench."""
+    for line in Path(parameter_path).read_text().splitlines():
+        if line.startswith("# corner "):
+            return line.split()[2].rstrip(",")
+    raise RecordsError(f"{parameter_path} names no corner")
+
+
+def sweep_lines(levels, decoded, corner):
+    """Decoded estimate of each swept cell against its current, in nA."""
+    decoded = np.asarray(decoded, dtype=float)
+    steps = len(levels)
+    dark, full = decoded[0], decoded[1]
+    gain = np.mean(full - dark) / frames.FULL_SCALE
+    lines = [f"# corner {corner}",
+             "applied_nA " + " ".join(f"cell{cell}_nA" for cell in range(codes.CELLS))]
+    columns = [(decoded[2 + cell * steps:2 + (cell + 1) * steps, cell] - dark[cell]) / gain
+               for cell in range(codes.CELLS)]
+    for step, level in enumerate(levels):
+        lines.append(f"{level * 1e9:.4f} " + " ".join(f"{column[step] * 1e9:.6f}" for column in columns))
+    return lines
+
+
 def run_linearity(parameter_path, results, folder):
     levels, plan = sweep_plan()
     decoded = model.decode_all(model.run_model(folder, parameter_path, plan, noisy=False, name="linearity"))
     inl, error = linearity(levels, decoded)
+    sweep = results.with_suffix(".dat")
+    sweep.write_text("# Written by python3 -m gaucorr.records linearity; do not edit.\n"
+                     + "\n".join(sweep_lines(levels, decoded, parameter_corner(parameter_path))) + "\n")
     worst = max(inl.max(), error.max())
     verdict = "pass" if worst <= ERROR_LIMIT_PCT else "FAIL"
     lines = [f"# Written by python3 -m gaucorr.records linearity from {parameter_path}",

@@ -301,3 +301,20 @@ def test_averaging_needs_enough_frames():
     from gaucorr import records
     with pytest.raises(records.RecordsError, match="fewer than"):
         records.averaging(np.ones((1000, 16)))
+
+
+def test_sweep_plots_and_refusals(tmp_path, capsys):
+    from gaucorr import plots, records
+    levels, values = swept(bow=0.004)
+    sweep = tmp_path / "linearity_tt.dat"
+    sweep.write_text("\n".join(records.sweep_lines(levels, values, "tt")) + "\n")
+    corner, table = plots.read_sweep(sweep)
+    assert corner == "tt" and table.shape == (len(levels), 17)
+    assert np.max(np.abs(table[:, 1] - levels * 1e9)) == pytest.approx(0.004 * 50, rel=1e-3)
+    plots.main(["--label", "commit 0000000, test", "--out", str(tmp_path / "img"), "--linearity", str(sweep)])
+    assert "model linearity record at tt" in capsys.readouterr().out
+    (tmp_path / "nocorner.dat").write_text(sweep.read_text().replace("# corner tt", "# corner no_such_corner"))
+    with pytest.raises(plots.PlotError, match="corners"):
+        plots.read_sweep(tmp_path / "nocorner.dat")
+    with pytest.raises(plots.PlotError, match="nothing to draw"):
+        plots.main(["--label", "commit 0000000, test", "--out", str(tmp_path / "img")])
