@@ -102,7 +102,10 @@ Cf against the specification's wording.
      - medium
      - Full scale over the 812.5 ns window and total noise after CDS.
      - tests/test_noise.py checks the SNR computation on known values.
-       The model row that uses it is not built yet.
+       The model bench takes its noise from the same CDS-weighted
+       .noise and the sampled kT/C, and the snr row gives 52.77, 52.89
+       and 52.77 dB at tt, slow_cold and fast_hot (model, sign-off run
+       of commit 0e16154).
    * - 10
      - The frames record stopped before the last read, and a reversed
        code bus would still decode plausible values.
@@ -196,7 +199,9 @@ Cf against the specification's wording.
        decoded SNR is 20 log(full scale / (noise / 4)): 51.8 dB at
        slow_cold (Cf 1.83 pF at cap high), 52.8 dB at tt and 53.7 dB at
        fast_hot (1.39 pF), against 46 dB binding and 52 dB stretch.
-     - snr row of the model, not built yet (signoff/pending).
+     - snr row of the model: 52.77, 52.89 and 52.77 dB at tt,
+       slow_cold and fast_hot, each at the corner's own temperature
+       (sign-off run of commit 0e16154), above the 52 dB stretch.
    * - R1
      - With every cell at 50 nA, chip 0 plus the reset pedestal moves
        each output 0.54 to 0.64 V at 1.62 V and low Cf, beyond the

@@ -288,8 +288,8 @@ def linearity_plot(sweeps):
 
 # a plot: its file name, its bench, and the function drawing it from the runs by corner
 PLOTS = {
-    "decode_tt": ("frames", decode_plot),
-    "noise_tt": ("noise", noise_plot),
+    "decode": ("frames", decode_plot),
+    "noise": ("noise", noise_plot),
     "psrr": ("psrr", rejection_plot),
     "ctia_loop": ("ctia_stb", ctia_loop_plot),
     "cmfb_loop": ("cmfb_stb", cmfb_loop_plot),
@@ -353,7 +353,7 @@ def main(arguments):
         if len(sweeps) != len(options.linearity):
             raise PlotError("two linearity sweeps at one corner")
         sweeps = {corner: sweeps[corner] for corner in CORNERS if corner in sweeps}
-        text = f"model linearity record at {', '.join(sweeps)}, parameters of the model bench, run of {label}"
+        text = f"linearity record of the model at {', '.join(sweeps)}, run of {label}"
         figure = linearity_plot(sweeps)
         figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
         figure.tight_layout(rect=(0, CAPTION_INCHES / figure.get_figheight(), 1, 1))

@@ -312,7 +312,7 @@ def test_sweep_plots_and_refusals(tmp_path, capsys):
     assert corner == "tt" and table.shape == (len(levels), 17)
     assert np.max(np.abs(table[:, 1] - levels * 1e9)) == pytest.approx(0.004 * 50, rel=1e-3)
     plots.main(["--label", "commit 0000000, test", "--out", str(tmp_path / "img"), "--linearity", str(sweep)])
-    assert "model linearity record at tt" in capsys.readouterr().out
+    assert "linearity record of the model at tt" in capsys.readouterr().out
     (tmp_path / "nocorner.dat").write_text(sweep.read_text().replace("# corner tt", "# corner no_such_corner"))
     with pytest.raises(plots.PlotError, match="corners"):
         plots.read_sweep(tmp_path / "nocorner.dat")

@@ -12,7 +12,7 @@ module gaucorr_sequencer_tb;
     localparam int      MESSAGES = 20;
 
     // ------------------------------------------------------------------
-    // Table 4.1, in ticks of chip k
+    // phase table, architecture Section 4, ticks of chip k
     // ------------------------------------------------------------------
 
     localparam int RESET_OPENS    = 0;

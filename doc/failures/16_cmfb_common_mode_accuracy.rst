@@ -2,9 +2,9 @@
 .. 16_cmfb_common_mode_accuracy.rst  common-mode error failing the psrr check
 .. ---------------------------------------------------------------------
 
-=====================================================
+========================================================
 CMFB common-mode error failing the operating-point check
-=====================================================
+========================================================
 
 Cause
 -----

@@ -2,9 +2,9 @@
 .. 18_startup_against_own_end.rst  start-up judged against its own end
 .. ---------------------------------------------------------------------
 
-=================================
+===================================
 Start-up judged against its own end
-=================================
+===================================
 
 Cause
 -----

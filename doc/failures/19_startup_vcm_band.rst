@@ -2,9 +2,9 @@
 .. 19_startup_vcm_band.rst  start-up over its limit against vcm
 .. ---------------------------------------------------------------------
 
-=================================
+===================================
 Start-up over its limit against vcm
-=================================
+===================================
 
 Cause
 -----

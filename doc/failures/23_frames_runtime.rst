@@ -2,9 +2,9 @@
 .. 23_frames_runtime.rst  frames bench over its time budget
 .. ---------------------------------------------------------------------
 
-================================
+=================================
 Frames bench over its time budget
-================================
+=================================
 
 Cause
 -----
