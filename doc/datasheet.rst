@@ -989,7 +989,7 @@ accepted; each stands in signoff/pending with its reason.
        bias branches moving by up to 2.8 uA; case d at tt shows the same
        with a 2 ns time step (commit e5c3d72). Every case settles well
        inside the 32 us row. In case d at tt vbn and vbp hold within
-       20 mV, and the ringing lasts while the summing nodes climb from
+       30 mV, and the ringing lasts while the summing nodes climb from
        0.1 to 0.6 V through the reset resistors, below the input pair's
        range (diagnostic run, commit 7336bbd). Not mended.
    * - first chip after a reset
