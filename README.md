@@ -35,8 +35,9 @@ corners, from one run of `.ci/run` (which calls `make check`, and so
 clean clone of commit 0e16154 on 2026-12-23, beside a copy of the lock
 and with an empty HOME: 155 unit tests passed and all five
 configurations ended SIGNOFF PASS, in 15.7 minutes on 8 cores. A second
-such run, on commit 8627fbd, which changed only documents, plot names
-and the pending list since, passed the same way in 16.1 minutes and gave
+such run, on commit 8627fbd, which since 0e16154 changed only documents,
+the pending list, plot names and captions, one test and one comment,
+passed the same way in 16.1 minutes and gave
 the same tables. In the
 first table the OTA, CMFB and CDS network are simulated from their
 extracted layouts (capacitance only) and the cells, bias, drivers and
