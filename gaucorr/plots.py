@@ -252,21 +252,14 @@ def startup_plot(runs):
 
 
 def read_sweep(path):
-    """Corner and decoded sweep of a linearity record of the model."""
-    lines = Path(path).read_text().splitlines()
-    corner = next((line.split()[2] for line in lines if line.startswith("# corner ")), None)
-    if corner not in CORNERS:
-        raise PlotError(f"{path} names none of the corners {', '.join(CORNERS)}")
-    rows = [line for line in lines if line and not line.startswith("#")]
-    if len(rows) < 2 or rows[0].split() != ["applied_nA"] + [f"cell{cell}_nA" for cell in range(codes.CELLS)]:
-        raise PlotError(f"{path} is not a linearity sweep")
-    try:
-        table = np.array([[float(word) for word in row.split()] for row in rows[1:]])
-    except ValueError:
-        raise PlotError(f"{path} holds a line that is not numbers") from None
-    if table.shape[1] != 1 + codes.CELLS:
-        raise PlotError(f"{path} has rows of {table.shape[1]} numbers")
-    return corner, table
+    """Corner, from the name linearity_CORNER.dat, and decoded sweep of a
+    linearity record of the model: applied current, then each cell's."""
+    found = re.fullmatch(r"linearity_(\w+)\.dat", Path(path).name)
+    if found is None or found.group(1) not in CORNERS:
+        raise PlotError(f"{path} is not named linearity_CORNER.dat for one of {', '.join(CORNERS)}")
+    names = ["applied_nA"] + [f"cell{cell}_nA" for cell in range(codes.CELLS)]
+    record = waves.read(path, names)
+    return found.group(1), np.column_stack([record[name.lower()] for name in names])
 
 
 def linearity_plot(sweeps):

@@ -8,7 +8,8 @@ parameters that the model bench fitted at one corner:
     python3 -m gaucorr.records averaging PARAMETERS RESULTS
 
 Each writes RESULTS (text), prints its figures and exits 1 on a miss;
-linearity also writes the decoded sweep beside it (.dat) for the plot."""
+linearity also writes the decoded sweep beside it, linearity_CORNER.dat,
+for the plot."""
 
 import sys
 from pathlib import Path
@@ -48,10 +49,10 @@ def sweep_plan(steps=SWEEP_STEPS):
     return levels, np.array(plan)
 
 
-def linearity(levels, decoded):
-    """Per cell: INL against its best straight line and error against the
-    true current after dark subtraction and one gain normalisation, both
-    in % of full scale, from decoded frames in the order of sweep_plan."""
+def estimates(levels, decoded):
+    """Decoded current of each swept cell at each step, one column a cell,
+    after dark subtraction and one gain normalisation, from decoded frames
+    in the order of sweep_plan."""
     decoded = np.asarray(decoded, dtype=float)
     steps = len(levels)
     if steps < 33:
@@ -62,14 +63,19 @@ def linearity(levels, decoded):
     gain = np.mean(full - dark) / frames.FULL_SCALE
     if not gain > 0:
         raise RecordsError(f"full-scale frame decodes to gain {gain:.4g} V/A, not positive")
+    swept = decoded[2:].reshape(codes.CELLS, steps, codes.CELLS)
+    return np.column_stack([(swept[cell, :, cell] - dark[cell]) / gain for cell in range(codes.CELLS)])
 
+
+def linearity(levels, decoded):
+    """Per cell: INL against its best straight line and error against the
+    true current, both in % of full scale."""
+    estimate = estimates(levels, decoded)
     inl, error = np.zeros(codes.CELLS), np.zeros(codes.CELLS)
     for cell in range(codes.CELLS):
-        rows = decoded[2 + cell * steps:2 + (cell + 1) * steps, cell]
-        estimate = (rows - dark[cell]) / gain
-        line = np.polyval(np.polyfit(levels, estimate, 1), levels)
-        inl[cell] = 100 * np.max(np.abs(estimate - line)) / frames.FULL_SCALE
-        error[cell] = 100 * np.max(np.abs(estimate - levels)) / frames.FULL_SCALE
+        line = np.polyval(np.polyfit(levels, estimate[:, cell], 1), levels)
+        inl[cell] = 100 * np.max(np.abs(estimate[:, cell] - line)) / frames.FULL_SCALE
+        error[cell] = 100 * np.max(np.abs(estimate[:, cell] - levels)) / frames.FULL_SCALE
     return inl, error
 
 
@@ -81,18 +87,13 @@ def parameter_corner(parameter_path):
     raise RecordsError(f"{parameter_path} names no corner")
 
 
-def sweep_lines(levels, decoded, corner):
-    """Decoded estimate of each swept cell against its current, in nA."""
-    decoded = np.asarray(decoded, dtype=float)
-    steps = len(levels)
-    dark, full = decoded[0], decoded[1]
-    gain = np.mean(full - dark) / frames.FULL_SCALE
-    lines = [f"# corner {corner}",
-             "applied_nA " + " ".join(f"cell{cell}_nA" for cell in range(codes.CELLS))]
-    columns = [(decoded[2 + cell * steps:2 + (cell + 1) * steps, cell] - dark[cell]) / gain
-               for cell in range(codes.CELLS)]
-    for step, level in enumerate(levels):
-        lines.append(f"{level * 1e9:.4f} " + " ".join(f"{column[step] * 1e9:.6f}" for column in columns))
+def sweep_lines(levels, decoded):
+    """Decoded sweep as a record: a header of names, then the applied and
+    decoded current of every cell at each step, in nA."""
+    estimate = estimates(levels, decoded)
+    lines = ["applied_nA " + " ".join(f"cell{cell}_nA" for cell in range(codes.CELLS))]
+    for level, row in zip(levels, estimate):
+        lines.append(f"{level * 1e9:.4f} " + " ".join(f"{value * 1e9:.6f}" for value in row))
     return lines
 
 
@@ -100,9 +101,9 @@ def run_linearity(parameter_path, results, folder):
     levels, plan = sweep_plan()
     decoded = model.decode_all(model.run_model(folder, parameter_path, plan, noisy=False, name="linearity"))
     inl, error = linearity(levels, decoded)
-    sweep = results.with_suffix(".dat")
-    sweep.write_text("# Written by python3 -m gaucorr.records linearity; do not edit.\n"
-                     + "\n".join(sweep_lines(levels, decoded, parameter_corner(parameter_path))) + "\n")
+    # the plot takes the corner from the sweep's name
+    sweep = results.parent / f"linearity_{parameter_corner(parameter_path)}.dat"
+    sweep.write_text("\n".join(sweep_lines(levels, decoded)) + "\n")
     worst = max(inl.max(), error.max())
     verdict = "pass" if worst <= ERROR_LIMIT_PCT else "FAIL"
     lines = [f"# Written by python3 -m gaucorr.records linearity from {parameter_path}",

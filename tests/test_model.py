@@ -307,14 +307,14 @@ def test_sweep_plots_and_refusals(tmp_path, capsys):
     from gaucorr import plots, records
     levels, values = swept(bow=0.004)
     sweep = tmp_path / "linearity_tt.dat"
-    sweep.write_text("\n".join(records.sweep_lines(levels, values, "tt")) + "\n")
+    sweep.write_text("\n".join(records.sweep_lines(levels, values)) + "\n")
     corner, table = plots.read_sweep(sweep)
     assert corner == "tt" and table.shape == (len(levels), 17)
     assert np.max(np.abs(table[:, 1] - levels * 1e9)) == pytest.approx(0.004 * 50, rel=1e-3)
     plots.main(["--label", "commit 0000000, test", "--out", str(tmp_path / "img"), "--linearity", str(sweep)])
     assert "linearity record of the model at tt" in capsys.readouterr().out
-    (tmp_path / "nocorner.dat").write_text(sweep.read_text().replace("# corner tt", "# corner no_such_corner"))
-    with pytest.raises(plots.PlotError, match="corners"):
-        plots.read_sweep(tmp_path / "nocorner.dat")
+    (tmp_path / "linearity_no_such_corner.dat").write_text(sweep.read_text())
+    with pytest.raises(plots.PlotError, match="CORNER"):
+        plots.read_sweep(tmp_path / "linearity_no_such_corner.dat")
     with pytest.raises(plots.PlotError, match="nothing to draw"):
         plots.main(["--label", "commit 0000000, test", "--out", str(tmp_path / "img")])
