@@ -115,12 +115,12 @@ def chip_starts(time, reset_gate, vdd):
     return starts
 
 
-def chip_values(record, needed, prefix="xdut."):
+def chip_values(record, needed):
     """CDS values of the first needed chips of a bench record, each read
     READ_TICK ticks after ctia_rst opens, with frame_start checked."""
     time = waves.scale(record)
     vdd = float(np.median(record["v(vdd)"]))
-    starts = chip_starts(time, record[f"v({prefix}rst_t)"], vdd)
+    starts = chip_starts(time, record["v(xdut.rst_t)"], vdd)
     if len(starts) < needed:
         raise FrameError(f"record holds {len(starts)} chips, the plan needs {needed}")
 
