@@ -34,11 +34,13 @@ corners, from one run of `.ci/run` (which calls `make check`, and so
 `signoff run` on every configuration in `signoff/` with `-j 8`) in a
 clean clone of commit 0e16154 on 2026-12-23, beside a copy of the lock
 and with an empty HOME: 155 unit tests passed and all five
-configurations ended SIGNOFF PASS, in 15.7 minutes on 8 cores. A second
-such run, on commit 8627fbd, which since 0e16154 changed only documents,
-the pending list, plot names and captions, one test and one comment,
-passed the same way in 16.1 minutes and gave
-the same tables. In the
+configurations ended SIGNOFF PASS, in 15.7 minutes on 8 cores. Two later runs of
+the same kind passed the same way and gave the same tables: on commit
+8627fbd (16.1 minutes), which since 0e16154 changed only documents, the
+pending list, plot names and captions, one test and one comment, and on
+commit a878561 (16.7 minutes), which also shares the sequencer drive
+between the frames and model benches and the record reader with the
+linearity plot, drops an unused argument and adds a failure note. In the
 first table the OTA, CMFB and CDS network are simulated from their
 extracted layouts (capacitance only) and the cells, bias, drivers and
 the wiring between the leaves from their netlists; sign-off prints these
