@@ -3,7 +3,7 @@ gaucorr bias generator operating point and vcm filter
 * bias_op.sp  bias line currents, vcm ratio and filter corner
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gaucorr_bias.spice
 
 .param vdd = 1.8

@@ -3,7 +3,7 @@ gaucorr bias generator start-up from supply ramps and late iref
 * bias_startup.sp  bias line and vcm settling at power-up
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gaucorr_bias.spice
 
 .param vdd = 1.8

@@ -3,7 +3,7 @@ gaucorr_cds sample injection across the output swing
 * cds_injection.sp  held CDS error across the output swing
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/gaucorr_cds.spice
 

@@ -3,7 +3,7 @@ gaucorr_cds sample gates and reset path over one chip
 * cds_switch.sp  CDS tracking, hold and reset settling
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/gaucorr_cds.spice
 

@@ -3,7 +3,7 @@ gaucorr_cell on-resistance, leakage and code-change charge
 * cell_ron.sp  cell switch resistance, leakage, code-change charge
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/gaucorr_cell.spice
 

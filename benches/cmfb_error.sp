@@ -3,7 +3,7 @@ gaucorr CMFB output common-mode error at rest and at 0.39 V a side
 * cmfb_error.sp  output common mode against vcm, loop closed
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gaucorr_bias.spice
 .include ../spice/gaucorr_ota.spice
 .include ../spice/gaucorr_cmfb.spice

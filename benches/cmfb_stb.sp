@@ -9,7 +9,7 @@ gaucorr cmfb_stb bench: common-mode loop gain at vcm and at full swing
 .include $ROOT/spice/gaucorr_bias.spice
 .include $ROOT/benches/ctia_fixture.inc
 .include $ROOT/benches/ctia_load.inc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd    = 1.8
 .param cm_vac = 1

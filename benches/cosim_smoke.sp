@@ -3,7 +3,7 @@ gaucorr sequencer co-simulation smoke test
 * cosim_smoke.sp  sequencer phase edges through d_cosim
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd   = 1.8
 .param tick  = 62.5n

@@ -1,6 +1,6 @@
 gaucorr frames bench: channel and sequencer over the frame plan
 * ----------------------------------------------------------------------
-* frames.sp  sixteen cells decoded over nine frames
+* frames.sp  sixteen cells decoded over eight frames
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
 .include $ROOT/spice/gaucorr_ota.spice
@@ -10,7 +10,7 @@ gaucorr frames bench: channel and sequencer over the frame plan
 .include $ROOT/spice/gaucorr_ctia.spice
 .include $ROOT/spice/gaucorr_channel.spice
 .include $ROOT/benches/frames_stimulus.inc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd   = 1.8
 .param tick  = 62.5n
@@ -27,7 +27,7 @@ iiref    vdd      iref  10u
 riref    vdd      iref  10meg
 
 * ----------------------------------------------------------------------
-* sequencer: rst_n released so that chip 0 opens at 4 us
+* sequencer: lead-in chip at 2 us, chip 0 at 4 us
 * ----------------------------------------------------------------------
 .include $ROOT/benches/sequencer_drive.inc
 
@@ -88,13 +88,13 @@ cload_vsn  vs_n  0  30f
 * ----------------------------------------------------------------------
 * power over the unequal frame
 * ----------------------------------------------------------------------
-.meas tran supply_a avg i(vsupply) from={first+3*frame} to={first+4*frame}
+.meas tran supply_a avg i(vsupply) from={first+2*frame} to={first+3*frame}
 .meas tran supply_mw param='-supply_a*vdd*1e3'
 
 * reltol 3e-4 here (1e-4 elsewhere) takes 15% off the longest deck; the
 * decoded errors moved by under 0.01% of full scale at tt.
 .options reltol=3e-4
-.tran 2n {first+9*frame+2u} 0 10n
+.tran 2n {first+8*frame+2u} 0 10n
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ gaucorr noise bench: CTIA output noise and held capacitance
 .include $ROOT/spice/gaucorr_bias.spice
 .include $ROOT/benches/ctia_fixture.inc
 .include $ROOT/benches/ctia_load.inc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd = 1.8
 

@@ -3,7 +3,7 @@ gaucorr OTA open-loop differential gain across the output range
 * ota_gain.sp  differential gain from vcm - 0.5 V to vcm + 0.5 V
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gaucorr_bias.spice
 .include ../spice/gaucorr_ota.spice
 .include ../spice/gaucorr_cmfb.spice

@@ -10,7 +10,7 @@ gaucorr psrr_core bench: 1 MHz VDD tone at the held CDS value of the drawn core
 .include $ROOT/spice/gaucorr_ctia.spice
 .include $ROOT/benches/ctia_core.inc
 .include $ROOT/benches/ctia_load.inc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd    = 1.8
 .param vdd_ac = 1

@@ -22,7 +22,7 @@ let current = @iswing_p[dc]
 foreach side high low
   op
   wrdata psrr_op_{$side}.dat v(vcm) v(sum_p) v(sum_n) v(ctia_p) v(ctia_n)
-  ac dec 20 100k 10meg
+  ac dec 20 100k 20meg
   let re_vdd = real(v(vdd))
   let im_vdd = imag(v(vdd))
   let held = v(vs_p) - v(vs_n) - v(vr_p) + v(vr_n)

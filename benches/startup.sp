@@ -9,7 +9,7 @@ gaucorr startup bench: channel power-up from ramps and rail states
 .include $ROOT/spice/gaucorr_bias.spice
 .include $ROOT/spice/gaucorr_ctia.spice
 .include $ROOT/spice/gaucorr_channel.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd = 1.8
 

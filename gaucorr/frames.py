@@ -16,13 +16,14 @@ CHIP_TICKS = 32
 READ_TICK = 30
 FULL_SCALE = 50e-9
 FIRST_CHIP = 4.0e-6          # ctia_rst opens for chip 0 of the first frame
+LEAD_IN = FIRST_CHIP - CHIP_TICKS * TICK   # the run's lead-in chip opens here
 
 # frame plan
 UNEQUAL = [FULL_SCALE * (1 + (7 * cell + 3) % 16) / 16 for cell in range(codes.CELLS)]
 HOT_CELLS = (2, 10, 15)
 PEAK_CHIP = 0                # ten cells push one way
 SWUNG_CHIP = 3               # ten cells push the other way
-FRAMES = ("settle", "dark", "full", "unequal", "ten", "mixed", *(f"hot{cell}" for cell in HOT_CELLS))
+FRAMES = ("dark", "full", "unequal", "ten", "mixed", *(f"hot{cell}" for cell in HOT_CELLS))
 JUDGED = ("unequal", "ten", "mixed")
 
 GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
@@ -46,7 +47,7 @@ def currents(frame):
     scale, so the two frames swing the outputs to both ends."""
     if frame == "dark":
         return np.zeros(codes.CELLS)
-    if frame in ("settle", "full"):
+    if frame == "full":
         return np.full(codes.CELLS, FULL_SCALE)
     if frame == "unequal":
         return np.array(UNEQUAL)
@@ -78,7 +79,7 @@ def decode(chip_values, code_matrix=None):
 # ----------------------------------------------------------------------
 def figures(decoded):
     """decoded maps frame name to its sixteen decoded values (V)."""
-    missing = [frame for frame in FRAMES[1:] if frame not in decoded]
+    missing = [frame for frame in FRAMES if frame not in decoded]
     if missing:
         raise FrameError(f"frames missing: {', '.join(missing)}")
 
@@ -116,17 +117,18 @@ def chip_starts(time, reset_gate, vdd):
 
 
 def chip_values(record, needed):
-    """CDS values of the first needed chips of a bench record, each read
-    READ_TICK ticks after ctia_rst opens, with frame_start checked."""
+    """CDS values of the first needed chips of a bench record after the
+    run's lead-in chip, each read READ_TICK ticks after ctia_rst opens,
+    with frame_start checked."""
     time = waves.scale(record)
     vdd = float(np.median(record["v(vdd)"]))
     starts = chip_starts(time, record["v(xdut.rst_t)"], vdd)
-    if len(starts) < needed:
-        raise FrameError(f"record holds {len(starts)} chips, the plan needs {needed}")
+    if len(starts) < needed + 1:
+        raise FrameError(f"record holds {len(starts)} chips, the plan needs {needed} after the lead-in")
 
-    if abs(starts[0] - FIRST_CHIP) > TICK:
-        raise FrameError(f"first chip opens at {starts[0] * 1e6:.4f} us, the stimulus expects {FIRST_CHIP * 1e6:g} us")
-    reads = starts[:needed] + READ_TICK * TICK
+    if abs(starts[0] - LEAD_IN) > TICK:
+        raise FrameError(f"lead-in chip opens at {starts[0] * 1e6:.4f} us, the stimulus expects {LEAD_IN * 1e6:g} us")
+    reads = starts[:needed + 1] + READ_TICK * TICK
     if reads[-1] > time[-1]:
         raise FrameError(f"record ends at {time[-1] * 1e6:.3f} us, before the last read at {reads[-1] * 1e6:.3f} us")
 
@@ -135,10 +137,10 @@ def chip_values(record, needed):
 
     value = at("v(vs_p)") - at("v(vs_n)") - (at("v(vr_p)") - at("v(vr_n)"))
     first = at("v(frame_start)") > vdd / 2
-    expected = np.arange(needed) % codes.CHIPS == 0
+    expected = np.arange(-1, needed) % codes.CHIPS == 0
     if np.any(first != expected):
         raise FrameError("frame_start is out of step with the chips of the record")
-    return value
+    return value[1:]
 
 
 def frame_values(record):

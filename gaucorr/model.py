@@ -44,8 +44,8 @@ BLOCK_LEVELS = (0, 0, 1, 10, 0, -10, 0, 5, -5, 2.5, -2.5, 0)
 BLOCK_FIRST = 1e-6
 PROBE_BEFORE = 3e-9                 # tracked level read this long before a gate opens
 
-# transistor frame: settle frames of the same currents, then the judged one
-SETTLE_FRAMES = 1
+# transistor frame: the run's lead-in chip, then the judged frame
+SETTLE_FRAMES = 0
 NOISE_FRAMES = 4000
 SEED = 1
 

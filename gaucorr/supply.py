@@ -2,9 +2,11 @@
 # supply.py  supply rejection at the held CDS value
 # ----------------------------------------------------------------------
 """Rejection of a VDD tone: the ratio of the tone on VDD to the tone on
-the held CDS value (vs_p - vs_n) - (vr_p - vr_n) at one frequency, from
-AC records of real and imaginary parts. The bench writes one record for
-each sign of the output swing, and the worse one counts."""
+the held CDS value (vs_p - vs_n) - (vr_p - vr_n), from AC records of real
+and imaginary parts, at the 1 MHz tone and as the least over the band of
+the code logic's noise (the chip rate's harmonics up to the 16 MHz
+clock). The bench writes one record for each sign of the output swing,
+and the worse one counts."""
 
 import os
 
@@ -13,6 +15,7 @@ import numpy as np
 from . import noise, waves
 
 TONE = 1e6
+BAND = (100e3, 16e6)
 SIDES = ("high", "low")
 PARTS = ("vdd", "held")
 
@@ -52,6 +55,18 @@ def rejection_curve(record):
     return frequency, 20 * np.log10(np.abs(supply) / np.abs(output))
 
 
+def band_db(record, band=BAND):
+    """Least rejection from band[0] to band[1], both ends included."""
+    low, high = band
+    frequency, figure = rejection_curve(record)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise RejectionError(f"the record spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                             f"not {low:.3g} to {high:.3g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    ends = [rejection_db(record, low), rejection_db(record, high)]
+    return float(min(figure[inside].min(initial=np.inf), *ends))
+
+
 def worst_curve(records):
     """The least rejection at each frequency over several records."""
     if not records:
@@ -75,16 +90,20 @@ def check_swing(record, swing, tolerance=0.05):
 def main(arguments, swing=0.39):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     needed = [f"{part}_{name}" for name in PARTS for part in ("re", "im")]
-    figures = []
+    figures, bands = [], []
     for side in SIDES:
         point = waves.read(os.path.join(folder, f"psrr_op_{side}.dat"),
                            ["v(vcm)", "v(sum_p)", "v(sum_n)", "v(ctia_p)", "v(ctia_n)"])
         noise.check_summing_nodes(point)
         check_swing(point, swing)
-        figure = rejection_db(waves.read(os.path.join(folder, f"psrr_{side}.dat"), needed))
+        record = waves.read(os.path.join(folder, f"psrr_{side}.dat"), needed)
+        figure, band = rejection_db(record), band_db(record)
         print(f"rejection_{side}_db = {figure:.6g}")
+        print(f"rejection_band_{side}_db = {band:.6g}")
         figures.append(figure)
+        bands.append(band)
     print(f"rejection_db = {min(figures):.6g}")
+    print(f"rejection_band_db = {min(bands):.6g}")
 
 
 if __name__ == "__main__":

@@ -251,7 +251,9 @@ class Kit:
         script.write_text(f"source {ROOT / 'layout' / 'devices.tcl'}\n"
                           f"draw_device {name} {MODELS[model]} {{{settings}}} {path}\n"
                           "quit -noprompt\n")
-        rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+        if not os.environ.get("PDK_ROOT"):
+            raise RuntimeError("PDK_ROOT is not set, so the kit's device generators cannot be found")
+        rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                              cwd=self.folder, capture_output=True, text=True)
         if run.returncode or not path.exists():

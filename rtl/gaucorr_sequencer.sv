@@ -30,6 +30,10 @@ module gaucorr_sequencer (
 
     localparam logic [15:0] CODE_IDLE = 16'hFFFF;
 
+    // A run opens with chip 15 as a lead-in, so that C_R and C_S have
+    // tracked a chip of the same scene before chip 0 of the first frame.
+    localparam logic [3:0]  CHIP_LEAD_IN = 4'd15;
+
     // Bent sign mask, f(j) = j0 j1 ^ j2 j3, set for j = 3, 7, 11, 12, 13, 14
     localparam logic [15:0] BENT_MASK = 16'h7888;
 
@@ -58,7 +62,7 @@ module gaucorr_sequencer (
     // so an output changes on the same edge as the counter reaching its tick.
     assign tick_next      = (tick == TICK_LAST) ? 5'd0 : tick + 5'd1;
     assign active_next    = (tick_next == 5'd0) ? armed : active;
-    assign chip_following = active ? chip + 4'd1 : 4'd0;
+    assign chip_following = active ? chip + 4'd1 : CHIP_LEAD_IN;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -29,9 +29,11 @@ def chip_values(plan=frames.FRAMES, gain=GAIN, code_matrix=None, memory=0.0, off
 
 
 def record_from(values, end_ticks=40, step=frames.TICK / 4, late=0.0):
-    """A bench record whose held levels step to each chip value before its read."""
+    """A bench record whose held levels step to each chip value before its
+    read, after a lead-in chip that repeats the last chip of the plan."""
+    values = np.concatenate([np.asarray(values)[-1:], values])
     chips = len(values)
-    start = frames.FIRST_CHIP + late
+    start = frames.LEAD_IN + late
     time = np.arange(0, start + (chips * frames.CHIP_TICKS + end_ticks) * frames.TICK, step)
     tick = np.floor((time - start) / frames.TICK + 1e-9).astype(int)
     chip = np.where(time >= start, tick // frames.CHIP_TICKS, -1)
@@ -44,7 +46,7 @@ def record_from(values, end_ticks=40, step=frames.TICK / 4, late=0.0):
     record["v(xdut.shs_t)"] = np.where(active & (phase >= 8) & (phase < 16), VDD, 0.0)
     for gate in ("rst", "shr", "shs"):
         record[f"v(xdut.{gate}_b)"] = VDD - record[f"v(xdut.{gate}_t)"]
-    record["v(frame_start)"] = np.where(active & (chip % codes.CHIPS == 0), VDD, 0.0)
+    record["v(frame_start)"] = np.where(active & (chip % codes.CHIPS == 1), VDD, 0.0)
 
     held = np.where(active & (phase >= 16), np.take(values, np.clip(chip, 0, chips - 1)), 0.0)
     record["v(vs_p)"] = 0.9 + held / 2

@@ -184,7 +184,8 @@ def test_model_in_icarus_follows_the_equations(tmp_path, icarus):
     chips = model.run_model(tmp_path, parameters, plan, noisy=False)
 
     bus = np.concatenate([codes.matrix().T @ np.asarray(currents) for currents in plan])
-    expected, previous = [], 0.0
+    lead_in = float(model.predicted(KNOWN, bus[codes.CHIPS - 1:codes.CHIPS], np.array([0.0]))[0])
+    expected, previous = [], lead_in
     for current in bus:
         previous = float(model.predicted(KNOWN, np.array([current]), np.array([previous]))[0])
         expected.append(previous)

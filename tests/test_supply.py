@@ -8,8 +8,8 @@ from conftest import write_record
 from gaucorr import supply, waves
 
 
-def ac_record(held, supply_tone=1.0):
-    frequency = np.logspace(5, 7, 41)
+def ac_record(held, supply_tone=1.0, decades=(5, 7)):
+    frequency = np.logspace(*decades, round(20 * (decades[1] - decades[0])) + 1)
     record = {"frequency": frequency}
     for name, value in (("vdd", supply_tone), ("held", held)):
         record[f"re_{name}"] = np.full_like(frequency, complex(value).real)
@@ -24,7 +24,7 @@ def operating_point(swing=0.39, vcm=0.93, sum_offset=0.0):
 
 def bench_files(folder, high=0.01, low=0.01, **point):
     for side, held in (("high", high), ("low", low)):
-        write_record(folder / f"psrr_{side}.dat", ac_record(held))
+        write_record(folder / f"psrr_{side}.dat", band_record(held))
         write_record(folder / f"psrr_op_{side}.dat", operating_point(**point))
 
 
@@ -62,11 +62,51 @@ def test_exactly_zero_output_fails():
         supply.rejection_db(ac_record(0.0))
 
 
+def band_record(held):
+    """20 points a decade from 100 kHz to 31.6 MHz, which puts no point on 16 MHz."""
+    return ac_record(held, decades=(5, 7.5))
+
+
+def test_band_known_answer():
+    assert supply.band_db(band_record(0.01)) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_band_takes_its_least_point():
+    record = band_record(0.01)
+    record["re_held"] = np.where(np.isclose(record["frequency"], 10 ** 6.5), 0.02, record["re_held"])
+    assert supply.band_db(record) == pytest.approx(40.0 - 6.0206, abs=1e-3)
+
+
+def test_band_reads_its_ends_between_points():
+    record = band_record(0.01)
+    frequency = record["frequency"]
+    record["re_held"] = np.where(frequency > 16e6, 1.0, 0.01)
+    # the 16 MHz end lies between two points, so it is interpolated
+    span = frequency[frequency > 16e6][0] - frequency[frequency < 16e6][-1]
+    share = (16e6 - frequency[frequency < 16e6][-1]) / span
+    expected = -20 * np.log10(0.01 + share * 0.99)
+    assert supply.band_db(record) == pytest.approx(expected, abs=1e-6)
+
+
+def test_band_ignores_what_lies_beyond_it():
+    record = band_record(0.01)
+    record["re_held"] = np.where(record["frequency"] > 18e6, 1.0, 0.01)
+    assert supply.band_db(record) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_band_outside_record_fails():
+    record = ac_record(0.01)
+    with pytest.raises(supply.RejectionError, match="spans"):
+        supply.band_db(record)
+
+
 @pytest.mark.parametrize("high, low", [(0.01, 0.001), (0.001, 0.01)])
 def test_worse_side_counts_in_either_order(tmp_path, capsys, high, low):
     bench_files(tmp_path, high=high, low=low)
     supply.main([str(tmp_path)])
-    assert "rejection_db = 40\n" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "rejection_db = 40\n" in out
+    assert "rejection_band_db = 40\n" in out
 
 
 def test_outputs_not_swung_fail(tmp_path):

@@ -134,7 +134,7 @@ module gaucorr_sequencer_tb;
             model_tick = (model_tick + 1) % TICKS;
             if (model_tick == CODE_CHANGES) begin
                 model_armed = run;
-                model_next  = model_active ? (model_chip + 1) % CHIPS : 0;
+                model_next  = model_active ? (model_chip + 1) % CHIPS : CHIPS - 1;
                 model_code  = run ? code_word(model_next) : 16'hFFFF;
             end
             if (model_tick == RESET_OPENS) begin
@@ -281,6 +281,25 @@ module gaucorr_sequencer_tb;
 
     always @(negedge shr or negedge shs) if (checking) begin
         sample_fell = $realtime;
+    end
+
+    // Every frame opens after a chip whose C_S has tracked: more than a
+    // chip of ctia_rst high is idle, and the next frame_start needs an
+    // shs pulse since then.
+    int reset_clocks   = 0;
+    int tracked_chips  = 0;
+    int lead_in_checks = 0;
+
+    always @(posedge clk) if (checking) begin
+        reset_clocks = ctia_rst ? reset_clocks + 1 : 0;
+        if (reset_clocks > TICKS) tracked_chips = 0;
+    end
+
+    always @(posedge shs) if (checking) tracked_chips++;
+
+    always @(posedge frame_start) if (checking) begin
+        if (tracked_chips == 0) fail("frame started without a tracked chip before it");
+        if (tracked_chips == 1) lead_in_checks++;
     end
 
     always @(code) if (checking) begin
@@ -445,9 +464,10 @@ module gaucorr_sequencer_tb;
         end
         if (frames < 6) fail($sformatf("only %0d whole frames", frames));
         if (reset_checks != 2 * $size(reset_ticks)) fail("not every mid-chip reset ran");
+        if (lead_in_checks < 10) fail($sformatf("only %0d frames started from idle", lead_in_checks));
 
-        $display("checked: %0d frames, %0d chips of code 0, %0d edges, %0d phase gaps, %0d resets, %0d run changes",
-                 frames, code_checks[0], edge_checks, order_checks, reset_checks, run_changes);
+        $display("checked: %0d frames, %0d chips of code 0, %0d edges, %0d phase gaps, %0d resets, %0d run changes, %0d lead-in chips",
+                 frames, code_checks[0], edge_checks, order_checks, reset_checks, run_changes, lead_in_checks);
         $display("bench_failures = %0d", failures);
         $finish;
     end

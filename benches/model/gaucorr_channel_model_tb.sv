@@ -107,7 +107,12 @@ module gaucorr_channel_model_tb;
     // Reads at tick 30, next frame's currents at tick 24 of chip 15
     // ------------------------------------------------------------------
 
-    always @(posedge ctia_rst) if (rst_n) begin
+    // the run's lead-in chip comes before the first frame and is not read
+    logic started = 1'b0;
+
+    always @(posedge frame_start) started = 1'b1;
+
+    always @(posedge ctia_rst) if (rst_n && started) begin
         #(7 * TICK);
         if (chip == 4'd15)
             last = !next_frame();
