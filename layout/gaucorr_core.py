@@ -17,6 +17,7 @@ LEAVES = {
     "gaucorr_cmfb": "cmfb",
     "gaucorr_cds":  "cds",
     "gaucorr_ctia": "ctia",
+    "gaucorr_array": "array",
 }
 
 
