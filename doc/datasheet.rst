@@ -796,6 +796,65 @@ every corner, is the row of the gaucorr_ctia configuration.
    Figure 8. The assembled gaucorr_ctia: CDS network at the bottom, OTA
    in the middle and CMFB on top.
 
+The sixteen cells are drawn by the same script as a further leaf,
+gaucorr_array, 228.0 x 12.3 um. Each cell is two two-finger switches
+whose bus drains are shared, and the pair is its own mirror image with
+bus_p and bus_n, code and code_b exchanged. The columns stand at a pitch
+of 12.5 um, with a dummy cell tied to vss at each end, so that the
+eighteen columns span the width of the drawn core. bus_p and bus_n run
+the whole length on met2 between two vss shields and change tracks at
+the middle of the array, so each line spends half its length on each
+track and both pins lie on the lower track. Every code line crosses both
+bus lines on met3, and a vss line parts it from the bus stubs of its
+cell. The pins lie on the edges as below (cell j has its axis at
+x_j = 19.25 + 12.5 j um for j up to 7 and 21.25 + 12.5 j um above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place (um)
+   * - det_aj, det_bj
+     - met3
+     - top edge (y = 12.3) at x_j - 2.26 and x_j
+   * - code_tj, code_bj
+     - met3
+     - bottom edge at x_j - 4.0 and x_j + 4.0
+   * - bus_p, bus_n
+     - met2
+     - left and right end, y = 2.0
+   * - vss
+     - met2
+     - both ends, y = 1.0 and 4.0
+
+The extracted array loads each bus line with 34.2 fF (bus_p) and 34.5 fF
+(bus_n) to vss and 21.8 fF between them, and every code line couples to
+the two bus lines within 0.007 fF of each other. The row of the array's
+configuration (signoff/gaucorr_array.toml) holds the worst of the 64
+extracted switches, each conducting at vcm + 50 mV with its code driven
+through the kit's inverters, to the 50 kOhm of the cell switch budget.
+Its figures are given below, from the sign-off run of that
+configuration on commit ab90c98. The planted fault array_code_swap, which lands one column's
+code lines on the wrong gates, fails the array's LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - fast_hot
+   * - array_ron_max, worst switch on-resistance (kOhm)
+     - 2.57
+     - 13.3
+     - 1.56
+
+.. figure:: img/layout_array.png
+
+   Figure 9. The middle of gaucorr_array: cells 5 to 9 above the shielded
+   bus pair, which changes tracks between cells 7 and 8.
+
 11 Design benches and crossings
 ===============================
 

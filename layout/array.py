@@ -23,19 +23,19 @@ CELLS   = 16
 END     = 0.5    # array edge to the dummy column
 
 # bus, bottom up on met2: vss shield, two bus tracks, vss shield
-SHIELD_LOW  = 1.0
-LOWER       = 2.0
-UPPER       = 3.0
-SHIELD_HIGH = 4.0
-BUS         = 0.6    # bus and shield width
-SHORT       = 1.0    # far end of each bus line short of the array edge
+SHIELD_LOW   = 1.0
+LOWER        = 2.0
+UPPER        = 3.0
+SHIELD_HIGH  = 4.0
+BUS          = 0.6    # bus and shield width
+SHORT        = 1.0    # far end of each bus line short of the array edge
 
 # The bus lines change tracks at the middle of the array, so that each
 # spends half its length on each track and their pins lie on one track at
 # the two ends. bus_n crosses over bus_p on met3 there.
-TWIST       = 1.2    # bus_n via from the twist axis
-GAP         = 2.0    # extra space between the two halves for the twist
-TWIST_SCREEN = 2.2   # vss lines each side of the twist, met3
+TWIST        = 1.2    # bus_n via from the twist axis
+GAP          = 2.0    # extra space between the two halves for the twist
+TWIST_SCREEN = 2.2    # vss lines each side of the twist, met3
 
 # columns
 CODE_X   = 4.0    # code_t left and code_b right of the column axis, met3
@@ -135,7 +135,8 @@ def draw(canvas, kit):
     canvas.via(middle - TWIST, UPPER, "met2", "met3")
     canvas.via(middle + TWIST, LOWER, "met2", "met3")
 
-    # The bridge beside a code line put 0.08 fF more on bus_n.
+    # vss lines part the bridge from the code lines beside it, which had
+    # 0.08 fF more to bus_n than to bus_p without them.
     for sign in (-1, 1):
         screen_x = middle + sign * TWIST_SCREEN
         canvas.rect("met3", screen_x - LINE / 2, SHIELD_LOW - BUS / 2, screen_x + LINE / 2, SHIELD_HIGH + BUS / 2)
@@ -176,8 +177,8 @@ def draw(canvas, kit):
             pin = canvas.rect("met3", line_x - LINE / 2, 0.0, line_x + LINE / 2, EDGE)
             canvas.port("met3", pin, f"{net}{cell}")
 
-        # A code line couples to the nearer bus stub through its side
-        # walls, which put 0.19 fF more on that bus. A vss line parts them.
+        # A vss line parts each code line from the bus stubs. Without it the
+        # side walls put 0.19 fF more on the nearer stub's bus.
         for sign in (-1, 1):
             screen_x = x + sign * SCREEN_X
             canvas.rect("met3", screen_x - LINE / 2, SHIELD_LOW - BUS / 2, screen_x + LINE / 2, gate_top)

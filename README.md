@@ -158,7 +158,7 @@ left in build/ for each corner of that run.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: gaucorr_cell, gaucorr_ota, gaucorr_cmfb, gaucorr_cds, gaucorr_bias, and the levels above, gaucorr_ctia and gaucorr_channel |
+| spice/ | one subcircuit a file: gaucorr_cell, gaucorr_array, gaucorr_ota, gaucorr_cmfb, gaucorr_cds, gaucorr_bias, and the levels above, gaucorr_ctia and gaucorr_channel |
 | layout/ | the klayout.db script of the drawn core: one module a leaf, the assembly, and the device library over Magic's generators |
 | rtl/ | gaucorr_sequencer, synthesisable SystemVerilog, and gaucorr_channel_model, the real-number model of the channel |
 | benches/ | ngspice decks of the sign-off, design and crossing benches, the co-simulation wrapper, the generated detector stimulus, and the SystemVerilog benches of the logic and the model |
