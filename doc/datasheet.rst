@@ -833,22 +833,35 @@ The extracted array loads each bus line with 34.2 fF (bus_p) and 34.5 fF
 the two bus lines within 0.007 fF of each other. The row of the array's
 configuration (signoff/gaucorr_array.toml) holds the worst of the 64
 extracted switches, each conducting at vcm + 50 mV with its code driven
-through the kit's inverters, to the 50 kOhm of the cell switch budget.
-Its figures are given below, from the sign-off run of that
-configuration on commit ab90c98. The planted fault array_code_swap, which lands one column's
-code lines on the wrong gates, fails the array's LVS.
+through the kit's inverters, to the 50 kOhm of the cell switch budget
+in every one of 20 mismatch samples at each corner. The table below
+gives the worst switch without mismatch and over the samples, and the
+spread of the 64 switches (largest over smallest resistance) over the
+samples, which is printed for information and has no row. The figures
+come from the sign-off runs of that configuration on commit ab90c98
+(no mismatch) and on commit 1e8b334 (the samples), with one layout. The planted fault
+array_code_swap, which lands one column's code lines on the wrong
+gates, fails the array's LVS.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - tt
      - slow_cold
      - fast_hot
-   * - array_ron_max, worst switch on-resistance (kOhm)
+   * - worst switch on-resistance, no mismatch (kOhm)
      - 2.57
      - 13.3
      - 1.56
+   * - array_ron_max, worst over 20 samples (kOhm)
+     - 2.92
+     - 18.9
+     - 1.66
+   * - spread over 20 samples
+     - 1.14 to 1.25
+     - 1.44 to 1.84
+     - 1.07 to 1.12
 
 .. figure:: img/layout_array.png
 
