@@ -3,6 +3,7 @@ gaucorr ctia_stb bench: differential CTIA loop gain in both phases
 * ctia_stb.sp  CTIA loop margin, reset and integrating phase
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice

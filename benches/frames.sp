@@ -3,6 +3,7 @@ gaucorr frames bench: channel and sequencer over the frame plan
 * frames.sp  sixteen cells decoded over eight frames
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice

@@ -3,6 +3,7 @@ gaucorr noise bench: CTIA output noise and held capacitance
 * noise.sp  output noise density and sample capacitors for CDS
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice

@@ -3,6 +3,7 @@ gaucorr psrr bench: 1 MHz VDD tone at the held CDS value
 * psrr.sp  supply rejection in the integrating phase
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice

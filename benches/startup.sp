@@ -3,6 +3,7 @@ gaucorr startup bench: channel power-up from ramps and rail states
 * startup.sp  settling after power-up, five cases at once
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice
