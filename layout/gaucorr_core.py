@@ -16,6 +16,7 @@ LEAVES = {
     "gaucorr_ota":  "ota",
     "gaucorr_cmfb": "cmfb",
     "gaucorr_cds":  "cds",
+    "gaucorr_bias": "bias",
     "gaucorr_ctia": "ctia",
 }
 

@@ -88,13 +88,4 @@ xcvcm_2    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcvcm_3    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcvcm_4    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* ------------------------------------------------------------------
-* Wire load estimates, removed once drawn
-* ------------------------------------------------------------------
-
-* vbn, vbp and vcm run the length of the channel to the OTA and CMFB.
-cwire_vbn  vbn   vss   50f                                                                                  ; long net, 50 fF estimate
-cwire_vbp  vbp   vss   50f                                                                                  ; long net, 50 fF estimate
-cwire_vcm  vcm   vss   50f                                                                                  ; long net, 50 fF estimate
-
 .ends gaucorr_bias
