@@ -29,18 +29,16 @@ BOTTOM = 13      # divider units below vcm
 # ----------------------------------------------------------------------
 # Floor plan, um from the lower left corner
 # ----------------------------------------------------------------------
-# vbn, vbp and vcm leave on the left edge, which faces the core. The
-# bias devices sit at the bottom, the bypass capacitors above them, then
-# the divider, and the vcm filter on top, away from vdd and the bias
-# lines. The vss spine runs up the left side between the pin risers and
-# the devices, and the vdd spine up the right side.
-VBN_X   = 0.8    # vbn riser and the vcm riser above it
-VBP_X   = 2.0    # vbp riser
-VSS_X   = 3.0    # vss spine on met1
-ROWS_X  = 5.0    # devices and capacitor plates, 1.2 clear of the spine's vias (capm.11)
+# vbn, vbp and vcm leave on the left edge, which faces the core. The bias
+# devices and their bypass capacitors share the bottom band, the divider
+# and the vcm filter column the top one, with vcm's own track along the
+# top edge between vss lines. vdd rises on the right, vss on the left.
+VSS_X   = 1.0    # vss spine on met1
+ROWS_X  = 3.0    # devices and the vcm column
 GAP     = 0.4    # ring to ring
 BAR     = 1.0    # vss bar along the bottom edge
 TRACK   = 0.4    # met2 track width
+PLATE   = 1.8    # unrelated met3 to a bottom plate, over capm.2b_a
 
 
 def divider_heads():
@@ -88,6 +86,21 @@ def head_to_ring(canvas, placed, end):
         canvas.box("met1", db.Box(box.left, frame.bottom, box.right, box.top))
     else:
         canvas.box("met1", db.Box(box.left, box.bottom, box.right, frame.top))
+
+
+def cap_column(canvas, kit, count, x, y):
+    """MIM units stacked upwards from (x, y) um, plates and top plates joined as in mim_array."""
+    device = kit.mim(CAP, CAP)
+    placed, bottom = [], d.nm(y)
+    for _ in range(count):
+        origin = (d.nm(x) - device["plate"].left, bottom - device["plate"].bottom)
+        placed.append(d.place(canvas, device, um(origin[0]), um(origin[1])))
+        bottom = placed[-1]["plate"].top + d.nm(1.6)
+    for low, high in zip(placed, placed[1:]):
+        canvas.box("met3", db.Box(low["plate"].left, low["plate"].top, low["plate"].right, high["plate"].bottom))
+        canvas.box("met4", db.Box(low["bottom"].left, low["bottom"].top, low["bottom"].right, high["bottom"].bottom))
+        canvas.box("met4", db.Box(low["top"].left + d.nm(1.0), low["top"].top, low["top"].right - d.nm(1.0), high["top"].bottom))
+    return placed
 
 
 # ----------------------------------------------------------------------
@@ -180,21 +193,22 @@ def draw(canvas, kit):
     bias_right = um(rp["tap"].right)
 
     # ------------------------------------------------------------------
-    # Bypass capacitors, top-plate buses facing the bias rows
+    # Bypass capacitors beside the shift resistors
     # ------------------------------------------------------------------
-    units = [(CAP, "vbn", "vss")] * 2 + [(CAP, "vbp", "vdd")] * 2
-    levels = {"vbn": ("top", 0), "vbp": ("top", 1), "vss": ("bottom", 0), "vdd": ("bottom", 0)}
-    bypass, bypass_box = flipped_caps(canvas, kit, "bypass", units, levels, ROWS_X, c3.top + 1.0)
-    plates_right = max(box.right for box in bypass.values())
-    vdd_x = um(plates_right) + 1.8
-    edge_x = vdd_x + 1.0
-    stretch(canvas, bypass["vbn"], VBN_X - STUB / 2)
-    router.add(c0, "vbn", (VBN_X, um(bypass["vbn"].center().y)))
-    stretch(canvas, bypass["vbp"], VBP_X - STUB / 2)
-    router.add(c2, "vbp", (VBP_X, um(bypass["vbp"].center().y)))
-    stretch(canvas, bypass["vss"], VSS_X - 0.3)
-    canvas.via(VSS_X, um(bypass["vss"].center().y), "met1", "met3", 0.6, 0.6)
-    stretch(canvas, bypass["vdd"], vdd_x)
+    # cbn below with vss at the bottom edge, cbp flipped above it, so the
+    # two bias buses meet in the middle and vdd lies on top.
+    vbp_x = bias_right + 1.0
+    vbn_x = vbp_x + 1.2
+    bypass_x = vbn_x + PLATE
+    lower = cap_row(canvas, kit, [(CAP, "vbn", "vss")] * 2, bypass_x, BAR + 1.5,
+                    {"vbn": ("top", 0), "vss": ("bottom", 0)})
+    upper, upper_box = flipped_caps(canvas, kit, "bypass", [(CAP, "vbp", "vdd")] * 2,
+                                    {"vbp": ("top", 0), "vdd": ("bottom", 0)}, bypass_x, um(lower["vbn"].top) + 1.0)
+    plates_right = max(box.right for box in list(lower.values()) + list(upper.values()))
+    stretch(canvas, lower["vbn"], vbn_x - STUB / 2)
+    router.add(c0, "vbn", (vbn_x, um(lower["vbn"].center().y)))
+    stretch(canvas, upper["vbp"], vbp_x - STUB / 2)
+    router.add(c2, "vbp", (vbp_x, um(upper["vbp"].center().y)))
 
     # ------------------------------------------------------------------
     # Divider: d B T B T ... T B d
@@ -202,11 +216,12 @@ def draw(canvas, kit):
     heads = divider_heads()
     bottom_nets = list(dict.fromkeys(low for low, _ in heads if low != "vss"))
     top_nets = list(dict.fromkeys(high for _, high in heads if high not in ("vcm", "vdd")))
-    cdb = Channel(um(bypass_box.top) + 1.0,
+    cdb = Channel(max(um(upper_box.top), c3.top) + 1.0,
                   [tuple(net for net in bottom_nets if net.startswith("bot")),
                    tuple(net for net in bottom_nets if net.startswith("top"))])
     divider_y = cdb.top + height([unit]) / 2
-    units_row = d.row(canvas, [unit] * (TOP + BOTTOM + 2), ROWS_X, divider_y, gap=GAP)
+    column_right = ROWS_X + um(kit.mim(CAP, CAP)["plate"].width())
+    units_row = d.row(canvas, [unit] * (TOP + BOTTOM + 2), column_right + 2.0, divider_y, gap=GAP)
     cdt = Channel(divider_y + height([unit]) / 2,
                   ["vcm", "vss",
                    tuple(net for net in top_nets if net.startswith("top")),
@@ -222,35 +237,50 @@ def draw(canvas, kit):
                 router.add(channel, net, lift(canvas, *head(placed["ends"][end])))
     frame = units_row[0]["frame"]
     canvas.wire("met1", [(VSS_X, divider_y), (um(frame.left) + 0.1, divider_y)], 1.0)
+    vdd_x = max(um(units_row[-1]["tap"].right), um(plates_right) + PLATE) + 1.0
+    edge_x = vdd_x + 1.0
 
     # ------------------------------------------------------------------
-    # vcm filter capacitors on top
+    # vcm filter column left of the divider
     # ------------------------------------------------------------------
-    units = [(CAP, "vcm", "vss")] * 4
-    filter_bottom = cdt.top + 3.0
-    buses = cap_row(canvas, kit, units, ROWS_X, filter_bottom, {"vcm": ("top", 0), "vss": ("bottom", 0)})
-    stretch(canvas, buses["vss"], VSS_X - 0.3)
-    canvas.via(VSS_X, um(buses["vss"].center().y), "met1", "met3", 0.6, 0.6)
-    stretch(canvas, buses["vcm"], VBN_X - STUB / 2)
-    router.add(cdt, "vcm", (VBN_X, um(buses["vcm"].center().y)))
-    top_edge = um(buses["vcm"].top) + 1.0
+    # The top plates rise on met4 straight onto the vcm track; the bottom
+    # plates are vss and face the bias band below.
+    column_top = cdt.y("vcm") - 2.0
+    sample = kit.mim(CAP, CAP)
+    column = cap_column(canvas, kit, 4, ROWS_X, column_top - 4 * um(sample["plate"].height()) - 3 * 1.6)
+    rise = column[-1]["top"]
+    stem_x = um(rise.center().x)
+    canvas.box("met4", db.Box(rise.center().x - d.nm(0.5), rise.top, rise.center().x + d.nm(0.5), d.nm(cdt.y("vcm"))))
+    canvas.via(stem_x, cdt.y("vcm"), "met2", "met4", along="y")
+    router.extend(cdt, "vcm", stem_x)
+    plate = column[0]["plate"]
+    canvas.box("met3", db.Box(d.nm(VSS_X - 0.3), plate.bottom, plate.left, plate.bottom + d.nm(1.0)))
+    canvas.via(VSS_X, um(plate.bottom) + 0.5, "met1", "met3", 0.6, 0.6)
 
     # ------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------
-    # vss: bar along the bottom edge, spine up the left side, shield track
-    # under vcm in the divider's top channel
-    canvas.rect("met1", VSS_X - 0.5, 0.0, bias_right, BAR)
+    # vss: bar along the bottom edge into the cbn bus, spine up the left
+    # side, and met2 lines either side of the vcm track
+    canvas.rect("met1", VSS_X - 0.5, 0.0, um(lower["vss"].left) + 1.0, BAR)
     canvas.box("met1", db.Box(rn["frame"].left, 0, rn["frame"].right, rn["frame"].bottom + d.nm(0.1)))
-    canvas.wire("met1", [(VSS_X, 0.5), (VSS_X, um(buses["vss"].center().y))], 1.0)
+    bus = lower["vss"]
+    canvas.via(um(bus.left) + 0.5, um(bus.center().y), "met1", "met3", 0.6, 0.6)
+    shield_y = cdt.y("vcm") + 1.0
+    canvas.wire("met1", [(VSS_X, 0.5), (VSS_X, shield_y)], 1.0)
     router.extend(cdt, "vss", VSS_X)
     router.extend(cdt, "vss", um(units_row[-1]["frame"].right))
     canvas.via(VSS_X, cdt.y("vss"), "met1", "met2", along="y")
+    vcm_reach = um(units_row[2]["ends"][1].center().x) + 1.0
+    canvas.wire("met2", [(VSS_X, shield_y), (vcm_reach, shield_y)], TRACK)
+    canvas.via(VSS_X, shield_y, "met1", "met2", along="y")
+    top_edge = shield_y + 1.0
 
     # vdd: spine up the right side from the bottom edge to the divider
     router.add(cdt, "vdd", (vdd_x, STUB / 2))
     router.extend(c3, "vdd", vdd_x)
     canvas.via(vdd_x, c3.y("vdd"), "met2", "met3", along="y")
+    stretch(canvas, upper["vdd"], vdd_x)
     y = um(rp_low.center().y)
     canvas.via(um(rp_low.center().x), y, "met1", "met2", along="y")
     canvas.wire("met2", [(um(rp_low.center().x), y), (vdd_x, y)], 0.32)
