@@ -796,6 +796,66 @@ every corner, is the row of the gaucorr_ctia configuration.
    Figure 8. The assembled gaucorr_ctia: CDS network at the bottom, OTA
    in the middle and CMFB on top.
 
+The bias generator is drawn by the same script as a leaf of the channel
+(``layout/bias.py``), 92.4 x 152.4 um. Its vcm divider is one row of the
+25 units between two dummies, the bottom string on the even places and
+the top string on the odd ones, so the strings alternate along the row
+and a gradient across it moves both by the same fraction. The two
+strings meet at vcm in the two leftmost units, next to the filter
+column, and the top string reaches vdd at the far right. The reference
+and its two copies stand side by side with the reference in the middle
+and each cascode straight above its device, and the PMOS cascode and its
+replica stand side by side between dummies. vcm runs along the top edge
+between two vss lines and couples 0.02 fF to vdd and nothing to vbn or
+vbp in the extraction. The pins are placed as below, in the leaf's own
+coordinates, with vbn, vbp and vcm on the edge that faces the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - x, y (um)
+   * - vbn
+     - left
+     - met2
+     - 0.2, 2.2
+   * - vbp
+     - left
+     - met2
+     - 0.2, 26.98
+   * - vcm
+     - left
+     - met2
+     - 0.2, 150.41
+   * - iref
+     - bottom
+     - met3
+     - 19.93, 0.3
+   * - vdd
+     - bottom
+     - met3
+     - 91.44, 0.3
+   * - vss
+     - bottom
+     - met1
+     - 3.0, 0.3
+
+Its configuration (signoff/gaucorr_bias.toml) holds the extracted leaf
+to vcm within 5 mV of 13/25 VDD over the 20 mismatch seeds at every
+corner (bias_lines bench). The CMFB may leave the output common mode
+10 mV from vcm, and an error of vcm adds to that one for one, so half
+that budget is allowed. The worst of the 60 samples is 1.72 mV, at
+fast_hot. Inside the leaf the extraction adds 114 fF to vbn, 110 fF to
+vbp and 195 fF to vcm, almost all of it to the supplies and the bypass
+or filter plates.
+
+.. figure:: img/layout_bias.png
+
+   Figure 9. gaucorr_bias: reference devices and bypass capacitors at
+   the bottom, the vcm filter column and the interleaved divider above.
+
 11 Design benches and crossings
 ===============================
 
