@@ -120,10 +120,10 @@ def draw(canvas, kit):
     c0 = Channel(BAR, ["vbn"])
     copy_y = c0.top + height([nmos]) / 2
     cascode_y = copy_y + height([nmos]) + GAP
-    c2 = Channel(cascode_y + height([nmos]) / 2, ["vbp", "vcp", "iref"])
+    c1 = Channel(cascode_y + height([nmos]) / 2, ["vbp", "vcp", "iref"])
     p_devices = [pmos_ref, pmos_ref, pmos_cas, pmos_cas, pmos_cas, pmos_cas]
-    p_y = c2.top + height(p_devices) / 2
-    c3 = Channel(p_y + height(p_devices) / 2, ["vdd", "pref", "prep"])
+    p_y = c1.top + height(p_devices) / 2
+    c2 = Channel(p_y + height(p_devices) / 2, ["vdd", "pref", "prep"])
 
     # ------------------------------------------------------------------
     # NMOS columns: copy below, its cascode above
@@ -146,31 +146,31 @@ def draw(canvas, kit):
         high = sd(canvas, cascode, 1, -quarter_n)
         canvas.wire("met3", [low, high], STUB)
         router.verticals.append(("n" + drain_net, low[0], low[1], high[1]))
-        router.add(c2, "iref", gate(canvas, cascode, "top"))
+        router.add(c1, "iref", gate(canvas, cascode, "top"))
         drain = sd(canvas, cascode, 0, quarter_n)
-        router.add(c0 if drain_net == "vbn" else c2, drain_net, drain)
+        router.add(c0 if drain_net == "vbn" else c1, drain_net, drain)
 
     # ------------------------------------------------------------------
     # PMOS row: d ref d cas rep d
     # ------------------------------------------------------------------
     # The row sits 1 um right of the NMOS columns so that the stubs coming
-    # down to c2 clear those coming up from the cascodes by a full pitch.
+    # down to c1 clear those coming up from the cascodes by a full pitch.
     prow = d.row(canvas, p_devices, ROWS_X + 1.0, p_y, gap=GAP)
     spare_ref, ref, spare_left, cas, rep, spare_right = prow
     for placed in (spare_ref, spare_left, spare_right):
         d.tie(canvas, placed)
     quarter_ref, quarter_cas = MOS["pmos_ref"][1] / 4, MOS["pmos_cas"][1] / 4
     to_ring(canvas, ref, 0)
-    router.add(c2, "vbp", gate(canvas, ref, "bottom"))
-    router.add(c3, "pref", sd(canvas, ref, 1, quarter_ref))
-    router.add(c2, "vcp", gate(canvas, cas, "bottom"))
-    router.add(c2, "vbp", sd(canvas, cas, 0, -quarter_cas))
-    router.add(c3, "pref", sd(canvas, cas, 1, quarter_cas))
+    router.add(c1, "vbp", gate(canvas, ref, "bottom"))
+    router.add(c2, "pref", sd(canvas, ref, 1, quarter_ref))
+    router.add(c1, "vcp", gate(canvas, cas, "bottom"))
+    router.add(c1, "vbp", sd(canvas, cas, 0, -quarter_cas))
+    router.add(c2, "pref", sd(canvas, cas, 1, quarter_cas))
     diode(canvas, rep, 0, "bottom")
-    router.add(c2, "vcp", sd(canvas, rep, 0, -quarter_cas))
-    router.add(c3, "prep", sd(canvas, rep, 1, quarter_cas))
+    router.add(c1, "vcp", sd(canvas, rep, 0, -quarter_cas))
+    router.add(c2, "prep", sd(canvas, rep, 1, quarter_cas))
     spare_x = um(spare_ref.trans.disp.x)
-    router.add(c3, "vdd", lift(canvas, spare_x, p_y + quarter_ref))
+    router.add(c2, "vdd", lift(canvas, spare_x, p_y + quarter_ref))
 
     # ------------------------------------------------------------------
     # Shift resistors beside the rows
@@ -181,15 +181,15 @@ def draw(canvas, kit):
     rn_y = um(-shift_n["ends"][0].bottom) + c0.y("vbn") - 0.3
     rn = d.place(canvas, shift_n, rn_x, rn_y)
     rp_x = rn_x + um(shift_n.cell.bbox().width()) / 2 + GAP + um(shift_p.cell.bbox().width()) / 2
-    rp_y = c3.bottom - 0.5 - um(shift_p["ends"][1].top)
+    rp_y = c2.bottom - 0.5 - um(shift_p["ends"][1].top)
     rp = d.place(canvas, shift_p, rp_x, rp_y)
     d.bridge(canvas, rn, rp)
     low, high = rn["ends"]
     router.add(c0, "vbn", lift(canvas, um(low.center().x), c0.y("vbn")))
-    router.add(c2, "iref", lift(canvas, *head(high)))
-    router.add(c2, "iref", (iref_x, STUB / 2))
+    router.add(c1, "iref", lift(canvas, *head(high)))
+    router.add(c1, "iref", (iref_x, STUB / 2))
     rp_low, rp_high = rp["ends"]
-    router.add(c3, "prep", lift(canvas, *head(rp_high)))
+    router.add(c2, "prep", lift(canvas, *head(rp_high)))
     bias_right = um(rp["tap"].right)
 
     # ------------------------------------------------------------------
@@ -208,7 +208,7 @@ def draw(canvas, kit):
     stretch(canvas, lower["vbn"], vbn_x - STUB / 2)
     router.add(c0, "vbn", (vbn_x, um(lower["vbn"].center().y)))
     stretch(canvas, upper["vbp"], vbp_x - STUB / 2)
-    router.add(c2, "vbp", (vbp_x, um(upper["vbp"].center().y)))
+    router.add(c1, "vbp", (vbp_x, um(upper["vbp"].center().y)))
 
     # ------------------------------------------------------------------
     # Divider: d B T B T ... T B d
@@ -216,13 +216,13 @@ def draw(canvas, kit):
     heads = divider_heads()
     bottom_nets = list(dict.fromkeys(low for low, _ in heads if low != "vss"))
     top_nets = list(dict.fromkeys(high for _, high in heads if high not in ("vcm", "vdd")))
-    cdb = Channel(max(um(upper_box.top), c3.top) + 1.0,
+    under = Channel(max(um(upper_box.top), c2.top) + 1.0,
                   [tuple(net for net in bottom_nets if net.startswith("bot")),
                    tuple(net for net in bottom_nets if net.startswith("top"))])
-    divider_y = cdb.top + height([unit]) / 2
+    divider_y = under.top + height([unit]) / 2
     column_right = ROWS_X + um(kit.mim(CAP, CAP)["plate"].width())
     units_row = d.row(canvas, [unit] * (TOP + BOTTOM + 2), column_right + 2.0, divider_y, gap=GAP)
-    cdt = Channel(divider_y + height([unit]) / 2,
+    over = Channel(divider_y + height([unit]) / 2,
                   ["vcm", "vss",
                    tuple(net for net in top_nets if net.startswith("top")),
                    tuple(net for net in top_nets if net.startswith("bot")),
@@ -230,7 +230,7 @@ def draw(canvas, kit):
     for placed in (units_row[0], units_row[-1]):
         d.tie(canvas, placed)
     for placed, (low, high) in zip(units_row[1:-1], heads):
-        for end, net, channel in ((0, low, cdb), (1, high, cdt)):
+        for end, net, channel in ((0, low, under), (1, high, over)):
             if net == "vss":
                 head_to_ring(canvas, placed, end)
             else:
@@ -245,14 +245,14 @@ def draw(canvas, kit):
     # ------------------------------------------------------------------
     # The top plates rise on met4 straight onto the vcm track; the bottom
     # plates are vss and face the bias band below.
-    column_top = cdt.y("vcm") - 2.0
+    column_top = over.y("vcm") - 2.0
     sample = kit.mim(CAP, CAP)
     column = cap_column(canvas, kit, 4, ROWS_X, column_top - 4 * um(sample["plate"].height()) - 3 * 1.6)
     rise = column[-1]["top"]
     stem_x = um(rise.center().x)
-    canvas.box("met4", db.Box(rise.center().x - d.nm(0.5), rise.top, rise.center().x + d.nm(0.5), d.nm(cdt.y("vcm"))))
-    canvas.via(stem_x, cdt.y("vcm"), "met2", "met4", along="y")
-    router.extend(cdt, "vcm", stem_x)
+    canvas.box("met4", db.Box(rise.center().x - d.nm(0.5), rise.top, rise.center().x + d.nm(0.5), d.nm(over.y("vcm"))))
+    canvas.via(stem_x, over.y("vcm"), "met2", "met4", along="y")
+    router.extend(over, "vcm", stem_x)
     plate = column[0]["plate"]
     canvas.box("met3", db.Box(d.nm(VSS_X - 0.3), plate.bottom, plate.left, plate.bottom + d.nm(1.0)))
     canvas.via(VSS_X, um(plate.bottom) + 0.5, "met1", "met3", 0.6, 0.6)
@@ -266,20 +266,20 @@ def draw(canvas, kit):
     canvas.box("met1", db.Box(rn["frame"].left, 0, rn["frame"].right, rn["frame"].bottom + d.nm(0.1)))
     bus = lower["vss"]
     canvas.via(um(bus.left) + 0.5, um(bus.center().y), "met1", "met3", 0.6, 0.6)
-    shield_y = cdt.y("vcm") + 1.0
+    shield_y = over.y("vcm") + 1.0
     canvas.wire("met1", [(VSS_X, 0.5), (VSS_X, shield_y)], 1.0)
-    router.extend(cdt, "vss", VSS_X)
-    router.extend(cdt, "vss", um(units_row[-1]["frame"].right))
-    canvas.via(VSS_X, cdt.y("vss"), "met1", "met2", along="y")
+    router.extend(over, "vss", VSS_X)
+    router.extend(over, "vss", um(units_row[-1]["frame"].right))
+    canvas.via(VSS_X, over.y("vss"), "met1", "met2", along="y")
     vcm_reach = um(units_row[2]["ends"][1].center().x) + 1.0
     canvas.wire("met2", [(VSS_X, shield_y), (vcm_reach, shield_y)], TRACK)
     canvas.via(VSS_X, shield_y, "met1", "met2", along="y")
     top_edge = shield_y + 1.0
 
     # vdd: spine up the right side from the bottom edge to the divider
-    router.add(cdt, "vdd", (vdd_x, STUB / 2))
-    router.extend(c3, "vdd", vdd_x)
-    canvas.via(vdd_x, c3.y("vdd"), "met2", "met3", along="y")
+    router.add(over, "vdd", (vdd_x, STUB / 2))
+    router.extend(c2, "vdd", vdd_x)
+    canvas.via(vdd_x, c2.y("vdd"), "met2", "met3", along="y")
     stretch(canvas, upper["vdd"], vdd_x)
     y = um(rp_low.center().y)
     canvas.via(um(rp_low.center().x), y, "met1", "met2", along="y")
@@ -289,15 +289,15 @@ def draw(canvas, kit):
     # ------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------
-    for channel, net in ((c0, "vbn"), (c2, "vbp"), (cdt, "vcm")):
+    for channel, net in ((c0, "vbn"), (c1, "vbp"), (over, "vcm")):
         router.extend(channel, net, TRACK / 2)
     router.draw()
 
     canvas.box("boundary", db.Box(0, 0, d.nm(edge_x), d.nm(top_edge)))
     ports = [
         ("met2", 0.2,    c0.y("vbn"),  "vbn"),
-        ("met2", 0.2,    c2.y("vbp"),  "vbp"),
-        ("met2", 0.2,    cdt.y("vcm"), "vcm"),
+        ("met2", 0.2,    c1.y("vbp"),  "vbp"),
+        ("met2", 0.2,    over.y("vcm"), "vcm"),
         ("met3", iref_x, 0.3,          "iref"),
         ("met3", vdd_x,  0.3,          "vdd"),
         ("met1", ROWS_X, 0.3,          "vss"),
