@@ -94,6 +94,15 @@ Magic), LVS (Magic and netgen) and extraction.
 | gaucorr_ctia: psrr_core_stretch | at least 50 (stretch) | dB | 62.7 | 55.08 | 62.2 | extracted |
 <!-- end of drawn core table -->
 
+The bias generator is drawn as a leaf of the channel (92.4 x 152.4 um,
+datasheet Section 10) with a configuration of its own,
+signoff/gaucorr_bias.toml, which runs the same layout checks and holds
+the extracted leaf to vcm within 5 mV of 13/25 VDD over the 20 mismatch
+seeds at every corner. Its worst sample is 1.72 mV at fast_hot. The
+models configuration still simulates the bias from its netlist, now
+without wire-load estimates, until the channel's assembly gives its
+wiring.
+
 Every one of the 60 mismatch samples of the supply-rejection rows gives
 a figure: the worst is 55.8 dB on the extracted leaves and 55.1 dB on
 the whole extracted core, both at slow_cold, so the 50 dB stretch row is
