@@ -12,13 +12,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import devices
 
+# the channel last: it is assembled from the GDS of the blocks before it
 LEAVES = {
-    "gaucorr_ota":  "ota",
-    "gaucorr_cmfb": "cmfb",
-    "gaucorr_cds":  "cds",
-    "gaucorr_bias": "bias",
-    "gaucorr_ctia": "ctia",
-    "gaucorr_array": "array",
+    "gaucorr_ota":     "ota",
+    "gaucorr_cmfb":    "cmfb",
+    "gaucorr_cds":     "cds",
+    "gaucorr_bias":    "bias",
+    "gaucorr_ctia":    "ctia",
+    "gaucorr_array":   "array",
+    "gaucorr_channel": "channel",
 }
 
 

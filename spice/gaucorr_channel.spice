@@ -14,18 +14,6 @@ xbias  iref vcm vbn vbp vdd vss  gaucorr_bias
 xctia  bus_p bus_n ctia_p ctia_n rst_t rst_b shr_t shr_b shs_t shs_b
 +      vr_p vr_n vs_p vs_n vcm vbn vbp vdd vss  gaucorr_ctia
 
-* Wiring between the leaves of the drawn core, from the extraction of the
-* assembled gaucorr_ctia (full run in a clean clone of commit 3b11dd2,
-* tt), less what the leaves' own extractions hold. cm_ctrl gets
-* 38 fF inside the core, under 1% of its 5.6 pF, and is left out here.
-cw_sum_p   bus_p   vss  7f
-cw_sum_n   bus_n   vss  7f
-cw_ctia_p  ctia_p  vss  49f
-cw_ctia_n  ctia_n  vss  51f
-cw_vbn     vbn     vss  34f
-cw_vbp     vbp     vss  39f
-cw_vcm     vcm     vss  1.5f
-
 * phase drivers, complement then true gate; the sample gates
 * need inv_8 edges for their dummies to cancel the injection
 xdrst_b  ctia_rst  vss vss vdd vdd  rst_b  sky130_fd_sc_hd__inv_2
@@ -77,8 +65,4 @@ xarray bus_p bus_n
 + code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 code_b7 code_b8 code_b9 code_b10 code_b11 code_b12 code_b13 code_b14 code_b15
 + vss gaucorr_array
 
-* phase gate wires, estimated
-cw_rst   rst_t  vss  15f
-cw_shr   shr_t  vss  15f
-cw_shs   shs_t  vss  15f
 .ends gaucorr_channel
