@@ -3,6 +3,7 @@ gaucorr cmfb_stb bench: common-mode loop gain at vcm and at full swing
 * cmfb_stb.sp  common-mode loop margin, integrating phase
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice

@@ -50,13 +50,5 @@ iswing_n  0       sum_n   {swing_i}
 xcds   sum_p sum_n ctia_p ctia_n rst_t rst_b shr_t shr_b shs_t shs_b
 +      vr_p vr_n vs_p vs_n vdd 0  gaucorr_cds
 
-* wiring between the leaves of the drawn core, as in gaucorr_channel,
-* and cm_ctrl's 38 fF, all from the extraction of the assembled core
-cw_sum_p   sum_p    0  7f
-cw_sum_n   sum_n    0  7f
-cw_ctia_p  ctia_p   0  49f
-cw_ctia_n  ctia_n   0  51f
-cw_vbn     vbn      0  34f
-cw_vbp     vbp      0  39f
-cw_vcm     vcm      0  1.5f
-cw_ctrl    cm_ctrl  0  38f
+* wiring between the blocks, as in the drawn channel
+.include $ROOT/benches/fixture_wiring.inc

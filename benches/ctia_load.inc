@@ -2,8 +2,9 @@
 * ctia_load.inc  phase drivers, cells and loads around the CTIA
 * ----------------------------------------------------------------------
 * Everything outside the integrator: the phase and code drivers, the
-* sixteen cells and detectors of chip 0 (code 8777 hex), the gate
-* wires, and the next stage on the held levels.
+* sixteen cells and detectors of chip 0 (code 8777 hex), and the next
+* stage on the held levels. The wiring between the blocks is the
+* including deck's.
 
 * phase drivers
 xdrst_b  ctia_rst  0 0 vdd vdd  rst_b  sky130_fd_sc_hd__inv_2
@@ -87,10 +88,6 @@ xarray  sum_p sum_n
 + code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 code_b7 code_b8 code_b9 code_b10 code_b11 code_b12 code_b13 code_b14 code_b15
 + 0 gaucorr_array
 
-* gate wires, as in the channel
-cw_rst   rst_t    0  15f
-cw_shr   shr_t    0  15f
-cw_shs   shs_t    0  15f
 
 * next stage on the held levels
 cload_vrp  vr_p  0  30f

@@ -80,6 +80,7 @@ xdut vdd 0 iref
 + det_b0 det_b1 det_b2 det_b3 det_b4 det_b5 det_b6 det_b7 det_b8 det_b9 det_b10 det_b11 det_b12 det_b13 det_b14 det_b15
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
 + ctia_rst shr shs vr_p vr_n vs_p vs_n ctia_p ctia_n gaucorr_channel
+.include $ROOT/benches/channel_wiring.inc
 
 cload_vrp  vr_p  0  30f
 cload_vrn  vr_n  0  30f

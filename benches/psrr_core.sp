@@ -3,6 +3,7 @@ gaucorr psrr_core bench: 1 MHz VDD tone at the held CDS value of the drawn core
 * psrr_core.sp  supply rejection of the assembled core
 * ----------------------------------------------------------------------
 .include $ROOT/spice/gaucorr_cell.spice
+.include $ROOT/spice/gaucorr_array.spice
 .include $ROOT/spice/gaucorr_ota.spice
 .include $ROOT/spice/gaucorr_cmfb.spice
 .include $ROOT/spice/gaucorr_cds.spice
@@ -14,6 +15,11 @@ gaucorr psrr_core bench: 1 MHz VDD tone at the held CDS value of the drawn core
 
 .param vdd    = 1.8
 .param vdd_ac = 1
+
+* phase gate wires outside the core, estimated
+cw_rst   rst_t    0  15f
+cw_shr   shr_t    0  15f
+cw_shs   shs_t    0  15f
 
 .include $ROOT/benches/psrr_run.inc
 .end

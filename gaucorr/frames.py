@@ -25,6 +25,7 @@ PEAK_CHIP = 0                # ten cells push one way
 SWUNG_CHIP = 3               # ten cells push the other way
 FRAMES = ("dark", "full", "unequal", "ten", "mixed", *(f"hot{cell}" for cell in HOT_CELLS))
 JUDGED = ("unequal", "ten", "mixed")
+OFFSET_PLAN = ("dark", "full")   # the drawn channel's dark offset bench
 
 GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
 HELD = ("vr_p", "vr_n", "vs_p", "vs_n")
@@ -77,16 +78,26 @@ def decode(chip_values, code_matrix=None):
 # ----------------------------------------------------------------------
 # figures from decoded frames
 # ----------------------------------------------------------------------
-def figures(decoded):
-    """decoded maps frame name to its sixteen decoded values (V)."""
-    missing = [frame for frame in FRAMES if frame not in decoded]
+def normalisation(decoded, plan=FRAMES):
+    """The dark frame and the gain, V/A, of the full-scale frame after it."""
+    missing = [frame for frame in plan if frame not in decoded]
     if missing:
         raise FrameError(f"frames missing: {', '.join(missing)}")
-
     dark = np.asarray(decoded["dark"])
     gain = np.mean(np.asarray(decoded["full"]) - dark) / FULL_SCALE
     if not gain > 0:
         raise FrameError(f"full-scale frame decodes to gain {gain:.4g} V/A, not positive")
+    return dark, gain
+
+
+def dark_offset_pct(dark, gain):
+    """Largest decoded dark value before subtraction, % of full scale."""
+    return 100 * np.abs(dark).max() / gain / FULL_SCALE
+
+
+def figures(decoded):
+    """decoded maps frame name to its sixteen decoded values (V)."""
+    dark, gain = normalisation(decoded)
 
     def estimate(frame):
         return (np.asarray(decoded[frame]) - dark) / gain
@@ -99,7 +110,7 @@ def figures(decoded):
         **{f"error_{frame}_pct": 100 * errors[frame].max() for frame in JUDGED},
         "worst_cell": int(errors["unequal"].argmax()),
         "crosstalk_pct": 100 * max(crosstalk),
-        "dark_offset_pct": 100 * np.abs(dark).max() / gain / FULL_SCALE,
+        "dark_offset_pct": dark_offset_pct(dark, gain),
         "gain": gain,
     }
 
@@ -143,10 +154,10 @@ def chip_values(record, needed):
     return value[1:]
 
 
-def frame_values(record):
+def frame_values(record, plan=FRAMES):
     """Decoded values of each frame in the plan, from the bench record."""
-    value = chip_values(record, len(FRAMES) * codes.CHIPS)
-    return {frame: decode(value[n * codes.CHIPS:(n + 1) * codes.CHIPS]) for n, frame in enumerate(FRAMES)}
+    value = chip_values(record, len(plan) * codes.CHIPS)
+    return {frame: decode(value[n * codes.CHIPS:(n + 1) * codes.CHIPS]) for n, frame in enumerate(plan)}
 
 
 def intervals(time, state):
@@ -182,7 +193,21 @@ def phase_gap(record):
     return min(gaps) * 1e9
 
 
+def offset_main(arguments):
+    """The dark offset bench of the drawn channel: a dark frame and a full one."""
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
+    needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), "v(xdut.rst_t)"]
+    record = waves.read(os.path.join(folder, "frames.dat"), needed)
+    dark, gain = normalisation(frame_values(record, OFFSET_PLAN), OFFSET_PLAN)
+    print(f"* gain {gain * 1e-6:.4f} mV per nA")
+    for cell in range(codes.CELLS):
+        print(f"* cell {cell:2d}  dark {dark[cell] / gain * 1e9:7.4f} nA")
+    print(f"dark_offset_pct = {dark_offset_pct(dark, gain):.6g}")
+
+
 def main(arguments):
+    if arguments and arguments[0] == "offset":
+        return offset_main(arguments[1:])
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), *(f"v(xdut.{gate})" for gate in GATES)]
     record = waves.read(os.path.join(folder, "frames.dat"), needed)

@@ -75,18 +75,6 @@ def includes(environment):
     return [f".include {header}", f".include {netlist}", f".include {pdk}/{STDCELLS}"]
 
 
-CORE_WIRES = """\
-* wiring between the leaves of the drawn core, as in gaucorr_channel
-cw_sum_p   sum_p   0  7f
-cw_sum_n   sum_n   0  7f
-cw_ctia_p  ctia_p  0  49f
-cw_ctia_n  ctia_n  0  51f
-cw_vbn     vbn     0  34f
-cw_vbp     vbp     0  39f
-cw_vcm     vcm     0  1.5f
-"""
-
-
 def bus_cells(level):
     """Currents of the sixteen detectors that give a bus charge of level
     cells at full scale in chip 0. The ten cells whose code is 1 in chip 0
@@ -129,11 +117,14 @@ def block_deck(environment, levels=BLOCK_LEVELS):
         "iiref    vdd      iref  10u",
         "riref    vdd      iref  10meg",
         "",
-        "* bias and integrator as in the channel",
+        "* bias and integrator as in the channel, with its wiring",
         "xbias  iref vcm vbn vbp vdd 0  gaucorr_bias",
-        "xctia  sum_p sum_n ctia_p ctia_n rst_t rst_b shr_t shr_b shs_t shs_b",
-        "+      vr_p vr_n vs_p vs_n vcm vbn vbp vdd 0  gaucorr_ctia",
-        CORE_WIRES,
+        "xota   sum_n sum_p ctia_p ctia_n cm_ctrl vbn vbp vdd 0  gaucorr_ota",
+        "xcmfb  ctia_p ctia_n vcm cm_ctrl vbn vbp vdd 0  gaucorr_cmfb",
+        "xcds   sum_p sum_n ctia_p ctia_n rst_t rst_b shr_t shr_b shs_t shs_b",
+        "+      vr_p vr_n vs_p vs_n vdd 0  gaucorr_cds",
+        f".include {ROOT}/benches/fixture_wiring.inc",
+        "",
         "* phases at the sequencer's ticks, 0.5 ns edges through 1 kOhm",
         "vph_rst  seq_rst  0  pulse({vdd} 0 {first} 0.5n 0.5n {17*tick-0.5n} {chip})",
         "vph_shr  seq_shr  0  pulse(0 {vdd} {first+tick} 0.5n 0.5n {2*tick-0.5n} {chip})",
@@ -238,6 +229,7 @@ def frame_deck(environment, currents=frames.UNEQUAL, settle=SETTLE_FRAMES):
         "+ " + " ".join(f"det_b{j}" for j in range(codes.CELLS)),
         "+ " + code_bus,
         "+ ctia_rst shr shs vr_p vr_n vs_p vs_n ctia_p ctia_n gaucorr_channel",
+        f".include {ROOT}/benches/channel_wiring.inc",
         "cload_vrp  vr_p  0  30f",
         "cload_vrn  vr_n  0  30f",
         "cload_vsp  vs_p  0  30f",

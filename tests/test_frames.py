@@ -227,3 +227,37 @@ def test_missing_column_fails():
 def test_committed_stimulus_is_current():
     from gaucorr import stimulus
     assert stimulus.OUTPUT.read_text() == stimulus.text()
+
+
+# ----------------------------------------------------------------------
+# the drawn channel's dark offset bench
+# ----------------------------------------------------------------------
+def offset_files(folder, offset=None, plan=frames.OFFSET_PLAN):
+    write_record(folder / "frames.dat", record_from(chip_values(plan=plan, offset=offset)))
+
+
+def test_offset_bench_known_answer(tmp_path, capsys):
+    offset = np.zeros(16)
+    offset[3] = 16 * 0.002 * GAIN * frames.FULL_SCALE
+    offset_files(tmp_path, offset)
+    frames.main(["offset", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "dark_offset_pct = 0.2\n" in out
+
+
+def test_offset_bench_takes_the_larger_of_two_cells_in_either_order(tmp_path, capsys):
+    for first, second in ((0.002, -0.003), (-0.003, 0.002)):
+        offset = np.zeros(16)
+        offset[0] = 16 * first * GAIN * frames.FULL_SCALE
+        offset[5] = 16 * second * GAIN * frames.FULL_SCALE
+        # chip offsets that decode to the two cells' values
+        chips = codes.matrix().T @ (np.eye(16)[0] * offset[0] + np.eye(16)[5] * offset[5]) / 16
+        offset_files(tmp_path, chips)
+        frames.main(["offset", str(tmp_path)])
+        assert "dark_offset_pct = 0.3\n" in capsys.readouterr().out
+
+
+def test_offset_bench_without_its_full_frame_fails(tmp_path):
+    offset_files(tmp_path, plan=("dark",))
+    with pytest.raises(frames.FrameError, match="needs"):
+        frames.main(["offset", str(tmp_path)])
