@@ -73,16 +73,16 @@ def single(runs):
 
 
 def netlist(run):
-    """Whether the run simulated the drawn leaves from their extraction."""
+    """Whether the run simulated the drawn blocks from their extraction."""
     try:
         text = (run / "cells.spice").read_text()
     except OSError as error:
         raise PlotError(f"cannot read {run / 'cells.spice'}: {error.strerror}") from error
     listed = dict(re.findall(r"^\* (\w+)(, extracted by Magic)?$", text, re.MULTILINE))
-    missing = [cell for cell in results.CORE if cell not in listed]
+    missing = [cell for cell in results.BLOCKS if cell not in listed]
     if missing:
         raise PlotError(f"{run / 'cells.spice'} does not name {', '.join(missing)}")
-    return "extracted leaves" if all(listed[cell] for cell in results.CORE) else "schematic"
+    return "extracted blocks" if all(listed[cell] for cell in results.BLOCKS) else "schematic"
 
 
 def temperature(run):

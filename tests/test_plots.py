@@ -7,8 +7,9 @@ import pytest
 from conftest import write_record
 from gaucorr import plots, waves
 
-EXTRACTED = "* gaucorr_ota, extracted by Magic\n* gaucorr_cmfb, extracted by Magic\n* gaucorr_cds, extracted by Magic\n"
-SCHEMATIC = "* gaucorr_ota\n* gaucorr_cmfb\n* gaucorr_cds\n"
+BLOCKS = ("gaucorr_array", "gaucorr_bias", "gaucorr_ota", "gaucorr_cmfb", "gaucorr_cds")
+EXTRACTED = "".join(f"* {block}, extracted by Magic\n" for block in BLOCKS)
+SCHEMATIC = "".join(f"* {block}\n" for block in BLOCKS)
 
 
 def loop_run(folder, cells=EXTRACTED, unity=2e6, margin=60.0):
@@ -31,7 +32,7 @@ def test_corners_present_are_plotted(tmp_path, capsys):
     for corner in ("fast_hot", "tt"):
         loop_run(tmp_path / "spec" / "cmfb_stb" / corner)
     generate(tmp_path / "spec", tmp_path / "img")
-    assert "cmfb_stb bench at tt, fast_hot, extracted leaves, run of commit 0000000, test" in capsys.readouterr().out
+    assert "cmfb_stb bench at tt, fast_hot, extracted blocks, run of commit 0000000, test" in capsys.readouterr().out
     image = tmp_path / "img" / "cmfb_loop.png"
     assert image.read_bytes()[:4] == b"\x89PNG" and image.stat().st_size < 100_000
 
@@ -98,9 +99,9 @@ def test_cells_netlist_missing_fails(tmp_path):
         generate(tmp_path / "spec", tmp_path / "img")
 
 
-def test_cells_netlist_without_the_leaves_fails(tmp_path):
+def test_cells_netlist_without_the_blocks_fails(tmp_path):
     loop_run(tmp_path / "spec" / "cmfb_stb" / "tt", cells="* gaucorr_ota, extracted by Magic\n")
-    with pytest.raises(plots.PlotError, match="does not name gaucorr_cmfb, gaucorr_cds"):
+    with pytest.raises(plots.PlotError, match="does not name gaucorr_array, gaucorr_bias, gaucorr_cmfb, gaucorr_cds"):
         generate(tmp_path / "spec", tmp_path / "img")
 
 

@@ -18,9 +18,9 @@ def write(path, entries):
 def test_worst_sample_in_both_orders(tmp_path, order):
     path = write(tmp_path / "values.csv", [("gain", "tt sample 1", order[0]), ("gain", "tt sample 2", order[1]),
                                            ("noise", "tt temp=85", 0.3), ("noise", "fast_hot temp=85", 0.5)])
-    text = results.table(results.read_values(path), ROWS, "extracted leaves")
+    text = results.table(results.read_values(path), ROWS, "extracted blocks")
     assert "| gain | at least 40 | dB | 47 |" in text
-    assert "| noise | at most 0.8 | mV | 0.3 |  | 0.5 | extracted leaves |" in text
+    assert "| noise | at most 0.8 | mV | 0.3 |  | 0.5 | extracted blocks |" in text
 
 
 def test_row_without_figures_is_pending(tmp_path):
@@ -28,8 +28,9 @@ def test_row_without_figures_is_pending(tmp_path):
     assert "| gain | at least 40 | dB | no value | no value | no value | pending |" in results.table(results.read_values(path), ROWS, "schematic")
 
 
-@pytest.mark.parametrize("drawn, source", [(("gaucorr_ota", "gaucorr_cmfb", "gaucorr_cds"), "extracted leaves"),
-                                           (("gaucorr_ota", "gaucorr_cmfb"), "schematic")])
+@pytest.mark.parametrize("drawn, source", [(results.BLOCKS, "extracted blocks"),
+                                           (("gaucorr_ota", "gaucorr_cmfb"), "extracted cmfb, ota"),
+                                           ((), "schematic")])
 def test_source_follows_the_drawn_leaves(drawn, source):
     config = {"cell": [{"name": name, "layout": f"build/layout/{name}.gds"} for name in drawn]}
     assert results.channel_source(config) == source
@@ -42,20 +43,20 @@ def test_empty_values_fail(tmp_path):
         results.read_values(path)
 
 
-@pytest.mark.parametrize("figure, source", [("model.snr_db", "model, block runs on extracted leaves"),
+@pytest.mark.parametrize("figure, source", [("model.snr_db", "model, block runs on extracted blocks"),
                                             ("logic.bench_failures", "RTL in Icarus"),
-                                            ("frames.decode_error_pct", "extracted leaves")])
+                                            ("frames.decode_error_pct", "extracted blocks")])
 def test_source_follows_the_bench(tmp_path, figure, source):
     path = write(tmp_path / "values.csv", [("row", "tt", 1.0)])
     rows = [{"name": "row", "figure": figure, "max": 2}]
-    assert results.table(results.read_values(path), rows, "extracted leaves").endswith(f"| {source} |")
+    assert results.table(results.read_values(path), rows, "extracted blocks").endswith(f"| {source} |")
 
 
 def test_datasheet_table_holds_every_corner(tmp_path):
     path = write(tmp_path / "values.csv", [("noise", "tt", 0.3), ("noise", "slow_cold", 0.4), ("noise", "fast_hot", 0.5)])
-    text = results.sheet_table(results.read_values(path), ROWS[1:], "extracted leaves")
+    text = results.sheet_table(results.read_values(path), ROWS[1:], "extracted blocks")
     assert text.splitlines()[:4] == ["", ".. list-table::", "   :header-rows: 1", ""]
-    assert "   * - noise\n     - at most 0.8\n     - mV\n     - 0.3\n     - 0.4\n     - 0.5\n     - extracted leaves" in text
+    assert "   * - noise\n     - at most 0.8\n     - mV\n     - 0.3\n     - 0.4\n     - 0.5\n     - extracted blocks" in text
 
 
 def test_missing_markers_fail():
