@@ -21,7 +21,7 @@ MODEL_PAR ?= build/signoff/gaucorr.sim.model/spec/model/$(CORNER)/model.par
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all check test signoff layout decode budget pending datasheet $(BENCHES) $(DESIGN) sweeps crossings \
-        logic flow linearity averaging
+        logic flow linearity averaging wiring pictures
 
 all: $(COSIM) layout
 
@@ -41,10 +41,23 @@ $(COSIM): rtl/gaucorr_sequencer.sv benches/cosim/gaucorr_sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------
-# drawn core, GDS in build/layout
+# drawn blocks and channel, GDS and LEF in build/layout
 # ----------------------------------------------------------------------
 layout:
 	$(PYTHON_EXE) layout/gaucorr_core.py
+
+# wire loads between the blocks for the models benches, from the
+# extraction of the drawn channel and of each block; the includes are
+# committed, so run this after a layout change and commit them
+WIRED    := gaucorr_channel gaucorr_array gaucorr_bias gaucorr_ota gaucorr_cmfb gaucorr_cds
+WIRE_LABEL ?= the layout of commit $(shell git log -1 --format='%h')
+wiring: layout $(VENV)/ready
+	for config in $(WIRED); do signoff extract signoff/$$config.toml || exit 1; done
+	$(PYTHON) -m gaucorr.wiring "$(WIRE_LABEL)"
+
+# the channel's layout plot in the datasheet
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/gaucorr_channel.gds doc/img/layout_channel.png --width 700 --height 1260
 
 # ----------------------------------------------------------------------
 # tests and sign-off
@@ -54,11 +67,20 @@ check: all test signoff
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# The models configuration runs beside the layout configurations, which
+# take two workers between them, so that their checks fill the cores that
+# the long frames runs leave idle. Its log is printed when it ends.
+ANALOG   := $(filter-out $(CONFIG),$(CONFIGS))
+SIDE_JOBS := $(if $(filter 1 2,$(JOBS)),1,2)
 signoff: all $(VENV)/ready
 	@echo "open items (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	status=0; for config in $(CONFIGS); do \
-	    signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	mkdir -p build
+	status=0; \
+	signoff run $(CONFIG) -j $(JOBS) > build/signoff_models.log 2>&1 & models=$$!; \
+	for config in $(ANALOG); do signoff run $$config -j $(SIDE_JOBS) || status=1; done; \
+	wait $$models || status=1; \
+	cat build/signoff_models.log; exit $$status
 
 pending:
 	@cat signoff/pending
