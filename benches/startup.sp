@@ -9,7 +9,7 @@ gaucorr startup bench: channel power-up from ramps and rail states
 .include $ROOT/spice/gaucorr_bias.spice
 .include $ROOT/spice/gaucorr_ctia.spice
 .include $ROOT/spice/gaucorr_channel.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd = 1.8
 
@@ -102,6 +102,12 @@ xe      vdd_e  iref_e  out_pe out_ne  idle_channel
 * other, and both reference branches of the bias within 0.2 uA of the
 * 10 uA reference current. A case that never settles, or whose measure
 * fails, prints no settle_us, so the row has no figure.
+*
+* The excursion is the largest distance of the output common mode from
+* the intended vcm after it first comes within 50 mV of it, so a loop
+* that rings swings back out and a damped one does not. It has the same
+* rule: a case that never comes within 50 mV, or whose measure fails,
+* prints no cm_excursion_v.
 
 .control
 set num_threads=1
@@ -118,6 +124,8 @@ tran 20n 60u uic
 let target = 13 / 25 * @vc[dc]
 let worst = 0
 let complete = 1
+let widest = 0
+let measured = 1
 foreach case $cases
   let cm = (v(out_p$case) + v(out_n$case)) / 2
   wrdata startup_{$case}.dat cm-target v(out_p$case) v(out_n$case) @m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] @m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id]
@@ -143,9 +151,38 @@ foreach case $cases
       let worst = settled
     end
   end
+
+  * excursion after the first approach within 50 mV
+  let distance = abs(cm - target)
+  let near_$case = -1
+  if distance[0] <= 0.05
+    let near_$case = 0
+  else
+    meas tran near_$case when distance=0.05 fall=1
+  end
+  let approach = near_$case
+  let excursion_$case = -1
+  if approach >= 0
+    meas tran excursion_$case max distance from=$&approach to=60u
+  end
+  let excursion = excursion_$case
+  if approach < 0 | excursion < 0
+    echo "* case $case: common mode never within 50 mV of vcm, no excursion"
+    let measured = 0
+  else
+    let approach_us = approach * 1e6
+    echo "* case $case: within 50 mV of vcm at $&approach_us us"
+    echo "cm_excursion_{$case}_v = $&excursion"
+    if excursion > widest
+      let widest = excursion
+    end
+  end
 end
 if complete > 0
   echo "settle_us = $&worst"
+end
+if measured > 0
+  echo "cm_excursion_v = $&widest"
 end
 quit
 .endc

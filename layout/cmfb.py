@@ -25,15 +25,15 @@ MOS = {
 RES = {
     "top":      (50.0,   16),          # xrt_p/n l=800
     "bottom":   (50.0,    4),          # xrb_p/n l=200
-    "comp":     (16.67,   6),          # xrc l=100
+    "comp":     (11.67,   6),          # xrc l=70
     "short":    (20.0,    1),          # xdeg_*, xfol_rz l=20
     "mirror":   (14.5,    1),          # xmdeg_in/out l=14.5
 }
 
-# capacitors: attenuator units of 49 um2 (xct one, xcb four), xcc as three
+# capacitors: attenuator units of 49 um2 (xct two, xcb three), xcc as three
 # units of 30 um (2700 um2 for 2700), xfol_cc as drawn
 ATT_UNIT  = 7.0
-ATT_ORDER = ["dummy", "bottom", "bottom", "top", "bottom", "bottom", "dummy"]
+ATT_ORDER = ["dummy", "bottom", "top", "bottom", "top", "bottom", "dummy"]
 CC_UNIT   = 30
 CC_UNITS  = 3
 FOL_CC    = 27.0

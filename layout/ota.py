@@ -14,6 +14,7 @@ from devices import um
 # name           model            w      l     nf      copies  schematic
 MOS = {
     "tail":     ("nfet_01v8",      6.5,  1.0,   4),   # 2     xtail      w=52
+    "steer":    ("nfet_01v8",      4.0,  1.0,   2),   # 1     xsteer_p/n w=8
     "input":    ("nfet_01v8_lvt", 10.0,  1.0,   2),   # 4     xin_p/n    w=80
     "cascode":  ("nfet_01v8_lvt",  6.0,  0.5,   4),   # 1     xcas_p/n   w=24
     "load":     ("pfet_01v8",      8.0,  1.0,   8),   # 1     xload_p/n  w=64
@@ -135,7 +136,7 @@ def draw(canvas, kit):
     quarter = {name: value[1] / 4 for name, value in MOS.items()}
 
     # rows and channels, bottom up
-    r3_devices = [mos["tail"], dummy, mos["input"]]
+    r3_devices = [mos["steer"], mos["tail"], dummy, mos["input"]]
     r2_devices = [mos["sink_out"], mos["cascode"], mos["sink"], mos["cb_diode"]]
     r1_devices = [mos["driver"], mos["load"], mos["cb_src"]]
     c4 = Channel(canvas, 0.0, ["tail", "in_p", "in_n", "vbn"])
@@ -150,7 +151,7 @@ def draw(canvas, kit):
     buses_y = c0.top + MARGIN
 
     unit = mos["input"]
-    r3 = symmetric_row(canvas, [mos["tail"], dummy, unit, unit, unit, unit], [], r3_y)
+    r3 = symmetric_row(canvas, [mos["steer"], mos["tail"], dummy, unit, unit, unit, unit], [], r3_y)
     r2 = symmetric_row(canvas, [mos["sink_out"], mos["cascode"], mos["sink"]], [mos["cb_diode"]], r2_y)
     r1 = symmetric_row(canvas, [mos["driver"], mos["load"]], [mos["cb_src"]], r1_y)
     rs = symmetric_row(canvas, [], [shift] * SHIFT_SEGMENTS, rs_y)
@@ -171,9 +172,9 @@ def draw(canvas, kit):
     drop_x = {"p": -(half - 2.0), "n": half - 2.0}
 
     # ------------------------------------------------------------------
-    # Input row: tail, dummy, A B B A A B B A, dummy, tail
+    # Input row: steer, tail, dummy, A B B A A B B A, dummy, tail, steer
     # ------------------------------------------------------------------
-    tails, dummies, units = [r3[0], r3[-1]], [r3[1], r3[-2]], r3[2:-2]
+    steers, tails, dummies, units = [r3[0], r3[-1]], [r3[1], r3[-2]], [r3[2], r3[-3]], r3[3:-3]
     for placed in dummies:
         d.tie(canvas, placed)
     tail_points, casc, inputs = [], {"p": [], "n": []}, {"p": [], "n": []}
@@ -185,6 +186,10 @@ def draw(canvas, kit):
     for placed in tails:
         to_ring(canvas, placed, d.even(placed.device), -quarter["tail"])
         tail_points.append(pick(canvas, placed, d.odd(placed.device), quarter["tail"], "inner"))
+        vbn_points.append(gate(canvas, placed, "bottom"))
+    for placed, side in zip(steers, "pn"):
+        casc[side].append(drain(canvas, placed, d.odd(placed.device), quarter["steer"]))
+        tail_points.append(pick(canvas, placed, d.even(placed.device), -quarter["steer"], "outer"))
         vbn_points.append(gate(canvas, placed, "bottom"))
 
     # ------------------------------------------------------------------
@@ -262,11 +267,11 @@ def draw(canvas, kit):
     c4.join("tail", tail_points + [(0.0, c3.y("tail"))])
     c3.join("tail", [link, (0.0, c3.y("tail"))])
     vbn_x = -half + 1.0
-    c4.join("vbn", vbn_points[:2], reach=[left_edge])
+    c4.join("vbn", vbn_points[:4], reach=[left_edge])
     canvas.wire("met3", [(vbn_x, c4.y("vbn")), (vbn_x, c2.y("vbn"))], STUB)
     canvas.via(vbn_x, c4.y("vbn"), "met2", "met3", along="x", stretch="y")
     canvas.via(vbn_x, c2.y("vbn"), "met2", "met3", along="x", stretch="y")
-    c2.join("vbn", vbn_points[2:], reach=[vbn_x])
+    c2.join("vbn", vbn_points[4:], reach=[vbn_x])
     c4.join("in_p", inputs["p"], reach=[left_edge])
     c4.join("in_n", inputs["n"], reach=[right_edge])
     c3.join("casc_p", casc["p"], reach=[drop_x["p"]])
@@ -307,9 +312,12 @@ def draw(canvas, kit):
     canvas.box("met3", db.Box(d.nm(spine_x - 0.5), dummy_bus.bottom, dummy_bus.left, dummy_bus.top))
     canvas.via(spine_x, um(dummy_bus.center().y), "met1", "met3", 0.6, 0.6)
     canvas.wire("met1", [(spine_x, um(dummy_bus.center().y)), (spine_x, r3_y)], 1.0)
+    # The wire's end runs on by half its width, so it is aimed 0.4 um short
+    # of the ring to stop on the ring and clear the steering device's
+    # source strip.
     for placed in (r3[0], rs[0], r2[0]):
         frame = placed["frame"]
-        canvas.wire("met1", [(spine_x, um(frame.center().y)), (um(frame.left) + 0.1, um(frame.center().y))], 1.0)
+        canvas.wire("met1", [(spine_x, um(frame.center().y)), (um(frame.left) - 0.4, um(frame.center().y))], 1.0)
     canvas.wire("met1", [(um(r1[-1]["frame"].right) - 0.1, r1_y), (right_edge, r1_y)], 1.0)
 
     # ------------------------------------------------------------------

@@ -28,18 +28,20 @@ xfol_rz    fol_cz   fol_out  vss           sky130_fd_pr__res_high_po_0p35 l=20  
 * ------------------------------------------------------------------
 
 * tap = vcm + (out - vcm) / 5 keeps each sense pair within +/-0.12 V
-* for out - vcm of +/-0.6 V. No current flows at balance, and the
-* capacitors (1:4, like the resistors) keep the ratio flat beyond the
-* tap pole. Both have their top plates on the tap, so the bottom plates'
-* substrate capacitance loads out and vcm_copy rather than the tap.
+* for out - vcm of +/-0.6 V. No current flows at balance. The
+* capacitors are 2:3 against the resistors' 1:4, which puts a lead of
+* about 10 degrees near 1.5 MHz, at the loop's crossover (the tap holds
+* about 100 fF of gate and wiring besides). All have their top plates on
+* the tap, so the bottom plates' substrate capacitance loads out and
+* vcm_copy rather than the tap.
 xrt_p      out_p    tap_p    vss           sky130_fd_pr__res_high_po_0p35 l=800                                ; 800 kOhm, 1 MOhm load on out_p
 xrb_p      tap_p    vcm_copy vss           sky130_fd_pr__res_high_po_0p35 l=200                                ; 200 kOhm
-xct_p      tap_p    out_p                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7                                 ; 100 fF, top plate on the tap
-xcb_p      tap_p    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                ; 400 fF
+xct_p      tap_p    out_p                  sky130_fd_pr__cap_mim_m3_1 w=7  l=14                                ; 200 fF
+xcb_p      tap_p    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=7  l=21                                ; 300 fF
 xrt_n      out_n    tap_n    vss           sky130_fd_pr__res_high_po_0p35 l=800
 xrb_n      tap_n    vcm_copy vss           sky130_fd_pr__res_high_po_0p35 l=200
-xct_n      tap_n    out_n                  sky130_fd_pr__cap_mim_m3_1 w=7  l=7
-xcb_n      tap_n    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xct_n      tap_n    out_n                  sky130_fd_pr__cap_mim_m3_1 w=7  l=14
+xcb_n      tap_n    vcm_copy               sky130_fd_pr__cap_mim_m3_1 w=7  l=21
 
 * ------------------------------------------------------------------
 * Sense pairs, one per output
@@ -90,9 +92,10 @@ xmdeg_out  vdd      mdeg_out vss           sky130_fd_pr__res_high_po_0p35 l=14.5
 
 * cm_ctrl is a high-impedance node, so the loop has two integrators,
 * this one and the OTA's Miller capacitor. The series R and C put a
-* zero near 280 kHz, under the 1.6 to 1.9 MHz crossover; with 120 kOhm
-* and 4 pF the drawn CMFB kept 49 degrees at fast_hot.
-xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=100                                ; 100 kOhm
+* zero near 400 kHz, under the 1.4 to 2.3 MHz crossover. R also sets
+* the crossover, and with the attenuator's lead 70 kOhm gives the best
+* worst corner.
+xrc        cm_ctrl  comp     vss           sky130_fd_pr__res_high_po_0p35 l=70                                 ; 70 kOhm
 xcc        comp     vss                    sky130_fd_pr__cap_mim_m3_1 w=51.96 l=51.96                          ; 5.6 pF
 
 .ends gaucorr_cmfb

@@ -14,6 +14,14 @@ xtail     tail    vbn     vss     vss  sky130_fd_pr__nfet_01v8     w=52 l=1    n
 xin_p     casc_p  in_p    tail    vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=1    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58 ; gm1 670 uS at 31 uA, Cc sets the noise
 xin_n     casc_n  in_n    tail    vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=1    nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58 ; 80 um2 keeps flicker under 1 % after CDS
 
+* The steering devices carry the tail current into the cascodes while the
+* summing nodes are below the pair's range at power-up. Without them the
+* cascode sources float, the Miller capacitors lose their return and the
+* output common mode rings near 13 MHz. With the pair working they sit
+* below threshold and pass under 3 nA at every corner.
+xsteer_p  casc_p  vbn     tail    vss  sky130_fd_pr__nfet_01v8     w=8  l=1    nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58  ; as two fingers of 4
+xsteer_n  casc_n  vbn     tail    vss  sky130_fd_pr__nfet_01v8     w=8  l=1    nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+
 * ------------------------------------------------------------------
 * Cascodes, loads and common-mode sinks
 * ------------------------------------------------------------------
