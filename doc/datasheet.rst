@@ -83,12 +83,13 @@ draws 0.49 mW at tt in the frames bench (README, results).
    * - gaucorr_ota
      - LVT pair 80/1 at 31 uA a side (gm1 670 uS), tracking cascode, loads
        40 uA, LVT PMOS drivers 90/0.75 at 66 uA, Cc 4.4 pF to the cascode
-       sources
+       sources, steering devices 8/1 from the tail to the cascode sources
      - 218 uA
    * - gaucorr_cmfb
-     - 1/5 attenuators to a vcm follower, two degenerated LVT pairs with
-       native cascodes gated by cm_ctrl, PMOS mirror with 15 kOhm source
-       resistors onto cm_ctrl, 120 kOhm and 4 pF zero
+     - 1/5 attenuators to a vcm follower with 2:3 capacitors, two
+       degenerated LVT pairs with native cascodes gated by cm_ctrl, PMOS
+       mirror with 15 kOhm source resistors onto cm_ctrl, 70 kOhm and
+       5.6 pF zero
      - 20 uA
    * - gaucorr_cds
      - Cf 16 x 100 fF, reset res_high_po 69.6 kOhm with an LVT gate on the
@@ -466,6 +467,67 @@ run of commit 0e16154 every fault failed its row.
        drawn OTA
      - LVS
 
+The OTA's steering devices and the CMFB's attenuator capacitors and
+zero resistor came after that run. The rows that they can move were run
+again on commit 670ae24 with signoff sim at each corner (psrr with its
+20 seeds), and the gaucorr_cmfb and gaucorr_ctia configurations with
+signoff run; both ended SIGNOFF PASS. The frames and model benches were
+not run again. The table below gives the figures, worst over samples
+and conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - cmfb_phase_margin (deg)
+     - at least 50
+     - 71.21
+     - 68.13
+     - 68.52
+   * - ctia_phase_margin (deg)
+     - at least 55
+     - 76.03
+     - 81.75
+     - 70.84
+   * - startup (us)
+     - at most 32
+     - 24.25
+     - 28.28
+     - 22.61
+   * - startup_cm_excursion (V)
+     - at most 0.2
+     - 0.934
+     - 0.845
+     - 1.020
+   * - supply_rejection (dB)
+     - at least 40
+     - 62.07
+     - 57.69
+     - 61.91
+   * - cds_noise (mV rms, 85 C)
+     - at most 0.8
+     - 0.464
+     - 0.453
+     - 0.482
+   * - gaucorr_cmfb: cmfb_cm_error (mV)
+     - at most 10
+     - 1.673
+     - 6.922
+     - 7.486
+   * - gaucorr_ctia: psrr_core_min (dB)
+     - at least 40
+     - 60.44
+     - 56.56
+     - 60.38
+
+startup_cm_excursion is unmet and stands in Section 12. With the fault
+cmfb_sense_polarity applied to a copy, cmfb_stb gave no crossing at any
+corner, so cmfb_phase_margin fails.
+
 7 Curves
 ========
 
@@ -502,15 +564,17 @@ caption, at the three sign-off corners; the model's linearity comes from
 .. figure:: img/cmfb_loop.png
 
    Figure 5. Common-mode loop gain and phase at vcm and at full swing
-   (cmfb_stb bench, extracted leaves).
+   (cmfb_stb bench, extracted leaves). Near 50 kHz the phase comes
+   within 15 to 22 degrees of -180 with 43 to 48 dB of gain left; the
+   loop rings only once it has lost 20 dB of gain (Section 12).
 
 .. figure:: img/startup.png
 
    Figure 6. Start-up: output common mode from vcm and the worse bias
    branch from 10 uA for the five cases of the startup bench; the grey
-   bands are the settle bounds. In most cases the common mode swings
-   up to 1 V either side of vcm for about a microsecond as the CMFB
-   first takes hold (Section 12).
+   bands are the settle bounds. The common mode reaches vcm with one
+   overshoot in cases a and d, and passes through it from a rail in
+   cases c and e before the CMFB can hold it (Section 12).
 
 .. figure:: img/model_linearity.png
 
@@ -877,8 +941,10 @@ void and it stands in signoff/pending.
 
 The shortest bench of each block was run once more at the crossings of
 the supply, temperature and passive ranges by ``make crossings``
-(benches/crossings.toml, schematic, on the circuits of commit 632bb71).
-The table below gives the figures that each bench is there for.
+(benches/crossings.toml, schematic, on the circuits of commit 632bb71;
+ota_gain, cmfb_stb, ctia_stb and psrr again on those of commit
+670ae24). The table below gives the figures that each bench is there
+for.
 
 .. list-table::
    :header-rows: 1
@@ -902,11 +968,11 @@ The table below gives the figures that each bench is there for.
      - 74.0
      - 73.9
    * - cmfb_stb, phase margin (deg)
-     - 60.1
-     - 57.2
-     - 57.5
-     - 59.6
-     - 60.1
+     - 75.6
+     - 69.9
+     - 72.1
+     - 75.7
+     - 75.7
    * - cmfb_stb, common-mode error (mV)
      - -3.9
      - 2.3
@@ -915,16 +981,16 @@ The table below gives the figures that each bench is there for.
      - -1.1
    * - ctia_stb, phase margin (deg)
      - 82.5
-     - 70.2
+     - 70.1
      - 75.2
      - 78.2
      - 78.8
    * - psrr, rejection at the held value, nominal (dB)
-     - 64.8
-     - 65.1
-     - 67.3
-     - 74.9
-     - 66.7
+     - 66.0
+     - 65.0
+     - 68.2
+     - 75.3
+     - 66.6
    * - cds_switch, reset settling (ns)
      - 642
      - 667
@@ -982,17 +1048,24 @@ accepted; each stands in signoff/pending with its reason.
    * - frames bench run time
      - 9.2 to 9.6 minutes a corner in CI (commit 3b11dd2), over the 8
        minutes that the plan allows. Not mended.
-   * - start-up common-mode ringing
-     - as the CMFB first takes hold, the output common mode swings up
-       to 1 V either side of vcm at 12 to 14 MHz for 0.5 to 1.5 us (up
-       to 5 us in case c, from VDD), in ten of the fifteen cases and
-       corners of the startup bench (run of commit 0e16154), with the
-       bias branches moving by up to 2.8 uA; case d at tt shows the same
-       with a 2 ns time step (commit e5c3d72). Every case settles well
-       inside the 32 us row. In case d at tt vbn and vbp hold within
-       30 mV, and the ringing lasts while the summing nodes climb from
-       0.1 to 0.6 V through the reset resistors, below the input pair's
-       range (diagnostic run, commit 7336bbd). Not mended.
+   * - startup_cm_excursion
+     - the project's row on the output common mode's largest distance
+       from 13/25 of VDD after it first comes within 50 mV of it reads
+       0.934, 0.845 and 1.020 V at tt, slow_cold and fast_hot against
+       0.2 V (startup bench, commit 670ae24). Case c passes through vcm
+       while it falls from VDD before vcm's low-pass has charged, and
+       case e while it leaves a rail before iref arrives; cases a, b and
+       d read 0.08 to 0.36 V, the overshoot of the common-mode
+       integrator after the rail state. The 13 MHz ringing that the row
+       was written for is mended by the OTA's steering devices. Not
+       mended.
+   * - common-mode phase below the crossover
+     - between 10 and 300 kHz the loop has two integrators and its phase
+       comes within 15 to 22 degrees of -180 near 50 kHz (Figure 5). A
+       diagnostic run with the CMFB's view of the common mode scaled
+       down shows a 34% undershoot to a step with 20 dB less loop gain
+       and none at the nominal gain; the gain near the crossover moves
+       by under 5 dB over the corners and the swing. Accepted.
    * - first chip after a reset
      - not valid, because C_R and C_S do not track while the sequencer
        idles (Section 5). Tracking them in the idle state is left for a

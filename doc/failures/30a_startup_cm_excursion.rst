@@ -1,0 +1,59 @@
+.. ---------------------------------------------------------------------
+.. 30a_startup_cm_excursion.rst  common-mode excursion after a pass through vcm
+.. ---------------------------------------------------------------------
+
+=======================================================
+Start-up common-mode excursion after a pass through vcm
+=======================================================
+
+Seen
+----
+
+The row startup_cm_excursion holds the largest distance of the output
+common mode from 13/25 of VDD after it first comes within 50 mV of it
+to 0.2 V. With the steering devices of failure note Output common mode
+ringing as the CMFB takes hold, the startup bench reads 0.934 V at tt,
+0.845 V at slow_cold and 1.020 V at fast_hot, all from case c (signoff
+sim on the startup bench, extracted leaves, commit 670ae24). Case e
+reads 0.830 V at tt and 0.950 V at fast_hot, and case b 0.364 V at
+fast_hot. No case rings.
+
+Cause
+-----
+
+The CMFB cannot hold the outputs until vcm_copy is high enough for its
+reference pairs, about 0.65 V, and vcm rises through the bias block's
+low-pass of about 2 us. In case c the supply is up and the outputs
+start at VDD while vcm starts at ground. The outputs fall through
+13/25 of VDD at 1.2 us, when vcm is still below 0.5 V, reach ground and
+wait there until vcm has risen, so the first approach is a pass on the way down and
+the excursion after it is the whole distance to ground. Any CMFB that
+follows vcm gives the same pass, because the outputs must fall from VDD
+to a vcm that is still below its final value. In case e at fast_hot the
+outputs sit at VDD before iref arrives and pass 13/25 of VDD on the way
+up, and at tt the bias step at 5 us throws them from rail to rail
+twice before the loop holds them. In case b the common-mode integrator,
+charged while the outputs sat at ground, carries the outputs past 13/25
+of the final VDD near 14 us while the supply is still ramping, and the
+common mode then follows vcm up the rest of the ramp, 0.36 V below the
+final value at 15 us at fast_hot.
+
+Attempts
+--------
+
+The steering devices are the only change made for this row. They brought
+cases a and d from 0.93 to 1.02 V down to 0.12 to 0.21 V at every corner
+and left cases c and e as they were. A clamp on cm_ctrl against the
+integrator's overshoot was not drawn, because any current that a clamp
+draws from cm_ctrl at its operating point becomes a common-mode error,
+and the CMFB already uses 7.5 mV of the 10 mV of its cmfb_cm_error row
+at fast_hot.
+
+Fix
+---
+
+None. The row stands in signoff/pending as unmet, with these figures.
+Every case settles inside the 32 us of the startup row, and the
+ringing that the row was written to catch is gone: before the steering
+devices the same bench read 0.93 V in cases a and d at tt and 1.02 V at
+fast_hot.

@@ -105,6 +105,20 @@ draining to swapped sides the CMFB phase margin, a crossed cell switch the model
 sample held a tick into reset the sequencer bench, and a via left out of
 the drawn OTA its LVS.
 
+Since those runs the OTA has steering devices that keep its cascodes
+biased while the input pair is starved at power-up, which ends the
+13 MHz common-mode ringing at start-up, and the CMFB has 2:3 attenuator
+capacitors and a 70 kOhm zero resistor, which raise the common-mode
+margin to 68.1 to 71.2 degrees. The rows that these can move were run
+again on commit 670ae24 (signoff sim at each corner, and signoff run on
+the gaucorr_cmfb and gaucorr_ctia configurations, which passed); their
+figures are in Section 6 of the datasheet. The frames and model benches
+were not run again. The project's own row startup_cm_excursion, added
+with them, is unmet (0.85 to 1.02 V against 0.2 V) because the common
+mode passes through vcm from a rail in two of the start-up cases, and
+stands in `signoff/pending`, so `signoff run` on signoff/gaucorr.toml
+ends SIGNOFF OPEN until it is mended.
+
 The datasheet (`doc/datasheet.rst`) gives the design, the block
 diagram, the ports, the timing, every row with its source and run, the
 main curves, the real-number model with its parameters and long
