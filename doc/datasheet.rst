@@ -825,7 +825,8 @@ leaf has its two halves mirrored about a vertical axis.
    * - gaucorr_ota
      - 98.9 x 164.2
      - input pair as A B B A A B B A between dummies, tail split in two
-       halves at the row ends; Miller capacitors as 8 units a side in
+       halves beside them, steering devices at the row ends; Miller
+       capacitors as 8 units a side in
        columns p n n p inside a dummy ring
    * - gaucorr_cmfb
      - 212.8 x 161.4
