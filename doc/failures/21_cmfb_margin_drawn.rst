@@ -152,11 +152,12 @@ Phase below the crossover
 Between 10 kHz and 300 kHz the loop still has two integrators, the CMFB
 integrating on cm_ctrl and the OTA's Miller capacitor. The phase comes
 to -158 to -165 degrees near 50 kHz, where the loop gain is 43 to 48 dB,
-and is back to -121 to -137 degrees at 300 kHz (the cmfb_stb runs above).
+and is back to -121 to -137 degrees at 300 kHz (the cmfb_stb runs
+above).
 Lifting it there would need the zero under 10 kHz, about 230 pF with
-the 70 kOhm that sets the crossover, and a resistive
-cm_ctrl instead would give up the integrator that holds the common-mode
-error under 10 mV. The phase was therefore not lifted. It was shown by
+the 70 kOhm that sets the crossover, and a resistive cm_ctrl instead
+would give up the integrator that holds the common-mode error under
+10 mV. The phase was therefore not lifted. It was shown by
 run how far the loop gain must fall before the loop rings: the cmfb_stb
 deck with the CMFB's inputs taken from voltage-controlled sources that
 scale the common mode seen by the CMFB by k, and a 1 uA step into each
@@ -177,7 +178,7 @@ output at 2 us (diagnostic run, tt, extracted leaves of commit 670ae24).
    * - -10 dB
      - 552 kHz
      - 55.5 deg
-     - not run
+     - 7%
    * - -20 dB
      - 250 kHz
      - 30.1 deg
@@ -187,12 +188,15 @@ output at 2 us (diagnostic run, tt, extracted leaves of commit 670ae24).
      - 12.0 deg
      - 64%
 
-The loop rings only with 20 dB or more of its gain gone. Over the
+The step stays within 7% of undershoot with 10 dB of the gain gone and
+rings only with 20 dB gone (k of 1, 0.316, 0.1 and 0.0316). Over the
 corners and the swing the gain near the crossover moves by under 5 dB
 (crossover 1.38 to 2.31 MHz). The DDA is degenerated, so its
 transconductance holds over its linear range of 0.6 V either side of
 vcm, and an error from vcm to a rail, which overdrives it, lowers its
-describing-function gain by about 3 dB. The startup bench, where the DDA and the sinks pass through low
-gain as the bias and vcm come up, shows one overshoot and no ringing
-in any case or corner (failure note Output common mode ringing as the
-CMFB takes hold).
+describing-function gain by about 3 dB. The startup bench, where the
+DDA and the sinks pass through low gain as the bias and vcm come up,
+shows no ringing in any case or corner: cases a and d approach vcm with
+one overshoot, and case e swings from rail to rail once as the bias
+steps up and then approaches with one overshoot (failure note Output
+common mode ringing as the CMFB takes hold).

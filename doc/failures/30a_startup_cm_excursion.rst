@@ -31,8 +31,8 @@ the excursion after it is the whole distance to ground. Any CMFB that
 follows vcm gives the same pass, because the outputs must fall from VDD
 to a vcm that is still below its final value. In case e at fast_hot the
 outputs sit at VDD before iref arrives and pass 13/25 of VDD on the way
-up, and at tt the bias step at 5 us throws them from rail to rail
-twice before the loop holds them. In case b the common-mode integrator,
+up, and at tt the bias step at 5 us throws them to ground, to VDD and
+back down to 0.3 V within 0.8 us before the loop holds them. In case b the common-mode integrator,
 charged while the outputs sat at ground, carries the outputs past 13/25
 of the final VDD near 14 us while the supply is still ramping, and the
 common mode then follows vcm up the rest of the ramp, 0.36 V below the
