@@ -574,7 +574,7 @@ caption, at the three sign-off corners; the model's linearity comes from
    branch from 10 uA for the five cases of the startup bench; the grey
    bands are the settle bounds. The common mode reaches vcm with one
    overshoot in cases a and d, and passes through it from a rail in
-   cases c and e before the CMFB can hold it (Section 12).
+   cases c and e before the CMFB holds it (Section 12).
 
 .. figure:: img/model_linearity.png
 
@@ -1053,9 +1053,10 @@ accepted; each stands in signoff/pending with its reason.
      - the project's row on the output common mode's largest distance
        from 13/25 of VDD after it first comes within 50 mV of it reads
        0.934, 0.845 and 1.020 V at tt, slow_cold and fast_hot against
-       0.2 V (startup bench, commit 670ae24). Case c passes through vcm
-       while it falls from VDD before vcm's low-pass has charged, and
-       case e while it leaves a rail before iref arrives; cases a, b and
+       0.2 V (startup bench, commit 670ae24). In case c the outputs
+       fall from VDD through vcm to ground before the CMFB, its
+       integrator wound down, turns the sinks back on, and in case e
+       they sit at a rail before and after iref arrives; cases a, b and
        d read 0.08 to 0.36 V, the overshoot of the common-mode
        integrator after the rail state. The 13 MHz ringing that the row
        was written for is mended by the OTA's steering devices. Not

@@ -21,33 +21,38 @@ fast_hot. No case rings.
 Cause
 -----
 
-The CMFB cannot hold the outputs until vcm_copy is high enough for its
-reference pairs, about 0.65 V, and vcm rises through the bias block's
-low-pass of about 2 us. In case c the supply is up and the outputs
-start at VDD while vcm starts at ground. The outputs fall through
-13/25 of VDD at 1.2 us, when vcm is still below 0.5 V, reach ground and
-wait there until vcm has risen, so the first approach is a pass on the way down and
-the excursion after it is the whole distance to ground. Any CMFB that
-follows vcm gives the same pass, because the outputs must fall from VDD
-to a vcm that is still below its final value. In case e at fast_hot the
-outputs sit at VDD before iref arrives and pass 13/25 of VDD on the way
-up, and at tt the bias step at 5 us throws them to ground, to VDD and
-back down to 0.3 V within 0.8 us before the loop holds them. In case b the common-mode integrator,
-charged while the outputs sat at ground, carries the outputs past 13/25
-of the final VDD near 14 us while the supply is still ramping, and the
-common mode then follows vcm up the rest of the ramp, 0.36 V below the
-final value at 15 us at fast_hot.
+In case c the supply is up and the outputs and summing nodes start at
+VDD. The outputs stay near VDD for about 1 us, with cm_ctrl wound down
+to 0.3 V and the sinks off, and then fall at about 3.5 V/us, through
+13/25 of VDD at 1.2 us. The CMFB turns the sinks back on only about
+0.2 us after the outputs have passed vcm, by which time they are near
+ground, and they return to vcm by 3 us. A diagnostic run of case c at tt
+with vcm started at its final value (the same deck with an initial
+condition on vcm, commit 670ae24) still reads 0.84 V, so the low-pass of
+vcm is not the cause: it is the common-mode loop's large-signal
+response to a fall from the rail, with its integrator wound down.
+
+In case e at fast_hot the outputs float to VDD before iref arrives and
+pass 13/25 of VDD on the way up, while nothing is biased. At tt the bias
+step at 5 us throws them to ground, to VDD and back down to 0.3 V
+within 0.8 us before the loop holds them. In case b the common-mode
+integrator, charged while the outputs sat at ground, carries the
+outputs past 13/25 of the final VDD near 14 us while the supply is
+still ramping, and the common mode then follows vcm up the rest of the
+ramp, 0.36 V below the final value at 15 us at fast_hot. Cases a and d
+overshoot by 0.12 to 0.21 V for the same reason.
 
 Attempts
 --------
 
 The steering devices are the only change made for this row. They brought
 cases a and d from 0.93 to 1.02 V down to 0.12 to 0.21 V at every corner
-and left cases c and e as they were. A clamp on cm_ctrl against the
-integrator's overshoot was not drawn, because any current that a clamp
-draws from cm_ctrl at its operating point becomes a common-mode error,
-and the CMFB already uses 7.5 mV of the 10 mV of its cmfb_cm_error row
-at fast_hot.
+and left cases c and e as they were. An anti-windup clamp that keeps
+cm_ctrl from falling far below the sinks' threshold is the next thing
+to try. It must pass well under a nanoampere at cm_ctrl's operating
+point, because any current drawn there becomes a common-mode error and
+the CMFB already uses 7.5 mV of the 10 mV of its cmfb_cm_error row at
+fast_hot.
 
 Fix
 ---

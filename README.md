@@ -115,7 +115,8 @@ the gaucorr_cmfb and gaucorr_ctia configurations, which passed); their
 figures are in Section 6 of the datasheet. The frames and model benches
 were not run again. The project's own row startup_cm_excursion, added
 with them, is unmet (0.85 to 1.02 V against 0.2 V) because the common
-mode passes through vcm from a rail in two of the start-up cases, and
+mode passes through vcm from a rail and on to the other in two of the
+start-up cases, and
 stands in `signoff/pending`, so `signoff run` on signoff/gaucorr.toml
 ends SIGNOFF OPEN until it is mended.
 
