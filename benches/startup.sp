@@ -19,7 +19,7 @@ gaucorr startup bench: channel power-up from ramps and rail states
 * ----------------------------------------------------------------------
 * ctia_rst high, samples open, every code bit high.
 .subckt idle_channel vdd iref ctia_p ctia_n
-xch vdd 0 iref
+xdut vdd 0 iref
 + det_a0 det_a1 det_a2 det_a3 det_a4 det_a5 det_a6 det_a7 det_a8 det_a9 det_a10 det_a11 det_a12 det_a13 det_a14 det_a15
 + det_b0 det_b1 det_b2 det_b3 det_b4 det_b5 det_b6 det_b7 det_b8 det_b9 det_b10 det_b11 det_b12 det_b13 det_b14 det_b15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -60,6 +60,15 @@ cload_vrp  vr_p  0  30f
 cload_vrn  vr_n  0  30f
 cload_vsp  vs_p  0  30f
 cload_vsn  vs_n  0  30f
+.include $ROOT/benches/channel_wiring.inc
+
+* The drawn bias is simulated from its extraction, whose devices have
+* no names of their own, so each bias line drives a unit user at 0.25 V
+* from its rail, whose current is compared with the 10 uA reference.
+vunit_n  unit_n  0         0.25
+vunit_p  vdd     unit_p    0.25
+xunit_n  unit_n  xdut.vbn  0    0    sky130_fd_pr__nfet_01v8 w=8  l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_p  unit_p  xdut.vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends idle_channel
 
 * ----------------------------------------------------------------------
@@ -95,12 +104,12 @@ ie      vdd_e  iref_e  pwl(0 0 5u 0 5.1u 10u)
 rie     vdd_e  iref_e  10meg
 xe      vdd_e  iref_e  out_pe out_ne  idle_channel
 
-.ic v(out_pc)={vdd} v(out_nc)={vdd} v(xc.xch.bus_p)={vdd} v(xc.xch.bus_n)={vdd}
-.ic v(out_pd)=0 v(out_nd)=0 v(xd.xch.bus_p)=0 v(xd.xch.bus_n)=0
+.ic v(out_pc)={vdd} v(out_nc)={vdd} v(xc.xdut.bus_p)={vdd} v(xc.xdut.bus_n)={vdd}
+.ic v(out_pd)=0 v(out_nd)=0 v(xd.xdut.bus_p)=0 v(xd.xdut.bus_n)=0
 
 * Settled means, for good: the output common mode within 10 mV of the
 * intended vcm (13/25 of the final VDD), the outputs within 10 mV of each
-* other, and both reference branches of the bias within 0.2 uA of the
+* other, and both unit users of the bias lines within 0.2 uA of the
 * 10 uA reference current. A case that never settles, or whose measure
 * fails, prints no settle_us, so the row has no figure.
 *
@@ -117,7 +126,7 @@ set wr_vecnames
 set cases = ( a b c d e )
 set saved = ""
 foreach case $cases
-  set saved = ( $saved out_p$case out_n$case @m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] @m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id] )
+  set saved = ( $saved out_p$case out_n$case v.x{$case}.vunit_n#branch v.x{$case}.vunit_p#branch )
 end
 save $saved
 tran 20n 60u uic
@@ -129,11 +138,13 @@ let widest = 0
 let measured = 1
 foreach case $cases
   let cm = (v(out_p$case) + v(out_n$case)) / 2
-  wrdata startup_{$case}.dat cm-target v(out_p$case) v(out_n$case) @m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] @m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id]
+  let bias_n = -i(v.x{$case}.vunit_n)
+  let bias_p = -i(v.x{$case}.vunit_p)
+  wrdata startup_{$case}.dat cm-target v(out_p$case) v(out_n$case) bias_n bias_p
   let off_cm = abs(cm - target) / 0.01
   let off_diff = abs(v(out_p$case) - v(out_n$case)) / 0.01
-  let off_n = abs(@m.x{$case}.xch.xbias.xmn_ref.msky130_fd_pr__nfet_01v8[id] - 10u) / 0.2u
-  let off_p = abs(@m.x{$case}.xch.xbias.xmp_ref.msky130_fd_pr__pfet_01v8[id] - 10u) / 0.2u
+  let off_n = abs(bias_n - 10u) / 0.2u
+  let off_p = abs(bias_p - 10u) / 0.2u
   let off_out = (off_cm + off_diff + abs(off_cm - off_diff)) / 2
   let off_bias = (off_n + off_p + abs(off_n - off_p)) / 2
   let error = (off_out + off_bias + abs(off_out - off_bias)) / 2

@@ -225,7 +225,7 @@ def startup_plot(runs):
     figure, (common, bias) = plt.subplots(2, 1, figsize=TALL, sharex=True)
     for corner, run in single(runs).items():
         for case, colour in zip(STARTUP_CASES, plt.rcParams["axes.prop_cycle"].by_key()["color"]):
-            branches = [f"@m.x{case}.xch.xbias.xm{kind}_ref.msky130_fd_pr__{kind}fet_01v8[id]" for kind in "np"]
+            branches = ["bias_n", "bias_p"]
             record = waves.read(run / f"startup_{case}.dat", ["cm-target", *branches])
             time = waves.scale(record) * 1e6
             offsets = [record[branch] * 1e6 - BIAS_UA for branch in branches]
