@@ -201,11 +201,16 @@ have opened; rst_n must stay low for at least one clock period. The idle
 state is reached while the clock runs, and every output is known from
 the fourth clock edge of a power-up reset (logic bench, Section 9).
 
-The first chip after a reset or an idle spell is not valid: C_R and C_S
+Every run opens with a lead-in chip: after a reset or an idle spell the
+first active chip is chip 15 of the code table, with its code, phases
+and chip index, and frame_start rises on the chip after it. C_R and C_S
 are disconnected while the sequencer idles, so each takes its whole
-step from the CTIA when its gate first closes (failure note First chip
-after start-up reads 2.6 mV off). The first frame after run rises is a
-settle frame.
+step from the CTIA in the lead-in chip (failure note First chip after
+start-up reads 2.6 mV off), and chip 0 of the first frame finds them
+with the history of a running channel. The first frame after run is
+therefore valid, and the frames bench decodes its dark frame from the
+first frame after the run starts. The sequencer bench checks that every
+frame_start follows a chip in which C_S has tracked (Section 9).
 
 6 Performance
 =============
@@ -1068,9 +1073,9 @@ commit 6d8f6da for the cds_switch rows).
      - same
      - same
 
-ota_loop, the first cut's open-loop and loop-gain bench, finds no
-operating point since the compensation and CMFB changes; its figures are
-void and it stands in signoff/pending.
+ota_loop, the first cut's open-loop and loop-gain bench, found no
+operating point after the compensation and CMFB changes and was removed;
+ctia_stb and cmfb_stb hold the loops and ota_gain the open-loop gain.
 
 The shortest bench of each block was run once more at the crossings of
 the supply, temperature and passive ranges by ``make crossings``
@@ -1174,10 +1179,6 @@ accepted; each stands in signoff/pending with its reason.
    * - vbp copy cascode of the bias
      - 0.114 V of Vds at slow_cold, 0.2% current error at 1.62 V and 1%
        at 1.50 V. Accepted, not mended.
-   * - design bench ota_loop
-     - finds no operating point since the CMFB and compensation changes,
-       so its figures are void; the rows it informed are held by
-       ctia_stb, cmfb_stb and ota_gain. Not mended.
    * - frames bench run time
      - 9.2 to 9.6 minutes a corner in CI (commit 3b11dd2), over the 8
        minutes that the plan allows. Not mended.
@@ -1200,7 +1201,4 @@ accepted; each stands in signoff/pending with its reason.
        down shows a 34% undershoot to a step with 20 dB less loop gain
        and none at the nominal gain; the gain near the crossover moves
        by under 5 dB over the corners and the swing. Accepted.
-   * - first chip after a reset
-     - not valid, because C_R and C_S do not track while the sequencer
-       idles (Section 5). Tracking them in the idle state is left for a
-       later cut of the logic.
+

@@ -256,7 +256,9 @@ def simulate(folder, name, text):
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
     begun = time.monotonic()
+    # the bench includes that the decks share reach the project as $ROOT
     done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                          env=dict(os.environ, ROOT=str(ROOT)),
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     spent = time.monotonic() - begun
     report = log.read_text(errors="replace") if log.exists() else ""
