@@ -11,10 +11,10 @@ from devices import um
 # ----------------------------------------------------------------------
 # name            model            w      l      schematic
 MOS = {
-    "sample":    ("nfet_03v3_nvt",  2.5,   0.8),   # xn_shr, xn_shs
-    "sample_d":  ("nfet_03v3_nvt",  1.25,  0.8),   # xnd_shr, xnd_shs
-    "sample_p":  ("pfet_01v8_lvt",  3.0,   0.35),  # xp_shr, xp_shs
-    "sample_pd": ("pfet_01v8_lvt",  1.5,   0.35),  # xpd_shr, xpd_shs
+    "sample":    ("nfet_03v3_nvt",  4.0,   0.8),   # xn_shr, xn_shs
+    "sample_d":  ("nfet_03v3_nvt",  2.0,   0.8),   # xnd_shr, xnd_shs
+    "sample_p":  ("pfet_01v8_lvt",  7.0,   0.35),  # xp_shr, xp_shs
+    "sample_pd": ("pfet_01v8_lvt",  3.5,   0.35),  # xpd_shr, xpd_shs
     "reset_n":   ("nfet_01v8_lvt",  4.0,   0.35),  # xn_rst
     "reset_p":   ("pfet_01v8_lvt",  8.0,   0.35),  # xp_rst
 }

@@ -74,32 +74,40 @@ xp_rst_n     rst_mid_n  ctia_rst_b  sum_n      vdd  sky130_fd_pr__pfet_01v8_lvt 
 * scale), so the NMOS is the native nfet_03v3_nvt. L 0.8 keeps it off,
 * under 1 pA at fast_hot with 0.5 V on a terminal.
 *
+* In the integrating phase the outputs carry the supply tone as common
+* mode (-11 dB at 16 MHz at slow_cold), and a gate whose Ron differs
+* between the output at vcm + 0.39 V and at vcm - 0.39 V passes it to the
+* held nodes unequally. The PMOS is sized so that the two ends match at
+* slow_cold, where it is weakest (within 125 Ohm, and 245 Ohm the other
+* way at tt and fast_hot), and both devices are wide enough that the
+* rest stays under the amplifier's own differential tone.
+*
 * Half-width dummies on the held side take back the channel charge. They
 * need fast edges close together, so both drivers are inv_8.
 
 * C_R, reset level, positive side
-xn_shr_p     ctia_p     shr         vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58  ; Ron 1.2 to 2.4 k over vcm +- 0.45 V
-xp_shr_p     ctia_p     shr_b       vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  ; 1.2 x native width flattens Ron
-xnd_shr_p    vr_p       shr_b       vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08  ; dummy, half width
-xpd_shr_p    vr_p       shr         vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58  ; dummy, half width
+xn_shr_p     ctia_p     shr         vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=4     l=0.8   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  ; Ron 0.6 to 1.06 k over vcm +- 0.4 V, every corner
+xp_shr_p     ctia_p     shr_b       vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58 ; ends of the swing within 125 Ohm at slow_cold
+xnd_shr_p    vr_p       shr_b       vr_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2     l=0.8   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  ; dummy, half width
+xpd_shr_p    vr_p       shr         vr_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58  ; dummy, half width
 
 * C_S, signal level, positive side
-xn_shs_p     ctia_p     shs         vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-xp_shs_p     ctia_p     shs_b       vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnd_shs_p    vs_p       shs_b       vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
-xpd_shs_p    vs_p       shs         vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xn_shs_p     ctia_p     shs         vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=4     l=0.8   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp_shs_p     ctia_p     shs_b       vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xnd_shs_p    vs_p       shs_b       vs_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=2     l=0.8   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpd_shs_p    vs_p       shs         vs_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 
 * C_R, reset level, negative side
-xn_shr_n     ctia_n     shr         vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-xp_shr_n     ctia_n     shr_b       vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnd_shr_n    vr_n       shr_b       vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
-xpd_shr_n    vr_n       shr         vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xn_shr_n     ctia_n     shr         vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=4     l=0.8   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp_shr_n     ctia_n     shr_b       vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xnd_shr_n    vr_n       shr_b       vr_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2     l=0.8   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpd_shr_n    vr_n       shr         vr_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 
 * C_S, signal level, negative side
-xn_shs_n     ctia_n     shs         vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2.5   l=0.8   nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-xp_shs_n     ctia_n     shs_b       vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.35  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnd_shs_n    vs_n       shs_b       vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=1.25  l=0.8   nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
-xpd_shs_n    vs_n       shs         vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35  nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xn_shs_n     ctia_n     shs         vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=4     l=0.8   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp_shs_n     ctia_n     shs_b       vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xnd_shs_n    vs_n       shs_b       vs_n       vss  sky130_fd_pr__nfet_03v3_nvt  w=2     l=0.8   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpd_shs_n    vs_n       shs         vs_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  nf=1  ad=1.015  as=1.015  pd=7.58   ps=7.58
 
 * ------------------------------------------------------------------
 * Sample capacitors, floating between the sides
