@@ -34,9 +34,12 @@ cascode whose gate tracks the tail node, fixed PMOS loads above half the
 tail, NMOS common-mode sinks on the first-stage outputs and an LVT PMOS
 second stage. Its Miller capacitors return to the cascode sources, which
 the input pair holds to ground, so the outputs do not follow VDD above
-the common-mode loop's bandwidth; with floating sample capacitors no
-common-mode current flows through the sample gates, so what common-mode
-tone is left does not turn differential. vcm is 0.52 VDD from a matched
+the common-mode loop's bandwidth. The sample capacitors float between
+the sides, and only the 300 fF common-mode hold of each held node carries
+the common-mode tone that is left. It turns differential in proportion
+to the difference of the two sides' sample-gate resistance, so the
+gates are sized for equal resistance at vcm + 0.39 V and vcm - 0.39 V at
+slow_cold, where the PMOS is weakest. vcm is 0.52 VDD from a matched
 poly divider behind a 2.0 us low-pass.
 
 2 Block diagram
