@@ -122,7 +122,13 @@ The C_R and C_S gates are a 4 um native NMOS and a 7 um LVT PMOS with
 dummies at half width. Their resistance over vcm +/- 0.4 V is 0.77 to
 1.06 kOhm at slow_cold, 0.69 to 0.94 kOhm at tt and 0.60 to 0.85 kOhm at
 fast_hot, and the two ends of the swing are within 125 Ohm at slow_cold.
-The CTIA phase margin (76.0, 81.8 and 70.8 degrees), the CDS noise
-(0.450, 0.434 and 0.474 mV) and the injection row of the drawn CDS
-(0.00016% of span) hold. The frames and model benches were not rerun on
-these gates, and the larger slow_cold ramp bow is carried to them.
+At tt, slow_cold and fast_hot the CTIA phase margin (76.0, 81.8 and
+70.8 degrees, ctia_stb) and the CDS noise (0.450, 0.434 and 0.474 mV,
+noise bench) hold, from signoff sim on commit aa913f2, and so does the
+injection row of the drawn CDS (0.00016% of span, gaucorr_cds sign-off
+run on the same commit). The frames and model benches were not rerun on
+these gates. Taken as a cubic error of each chip's CDS value and decoded
+over frames of sixteen codes, the slow_cold bow of 0.52% moves a decoded
+cell by about 0.04% of full scale, against 0.015% for 0.19% (a hand
+estimate, not a bench run), well inside the 2% row. The frames bench
+must confirm it.
