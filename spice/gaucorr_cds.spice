@@ -78,9 +78,11 @@ xp_rst_n     rst_mid_n  ctia_rst_b  sum_n      vdd  sky130_fd_pr__pfet_01v8_lvt 
 * mode (-11 dB at 16 MHz at slow_cold), and a gate whose Ron differs
 * between the output at vcm + 0.39 V and at vcm - 0.39 V passes it to the
 * held nodes unequally. The PMOS is sized so that the two ends match at
-* slow_cold, where it is weakest (within 125 Ohm, and 245 Ohm the other
+* slow_cold, where it is weakest (within 125 Ohm, and 240 Ohm the other
 * way at tt and fast_hot), and both devices are wide enough that the
-* rest stays under the amplifier's own differential tone.
+* rest stays under the amplifier's own differential tone. Do not widen
+* the PMOS further: near threshold at the low end at slow_cold, it bends
+* the CDS value of a ramp (0.52% of a cell here, 0.19% at 3 um).
 *
 * Half-width dummies on the held side take back the channel charge. They
 * need fast edges close together, so both drivers are inv_8.
