@@ -259,3 +259,129 @@ Cf against the specification's wording.
      - high
      - Zero network of 100 kOhm and 5.6 pF (failure note 21).
      - cmfb_stb at every corner on the extracted leaves.
+
+3 Review of the signed-off channel
+==================================
+
+The signed-off channel was read once more against the specification, on
+a second machine of the same kind and in its sign-off logs. The findings
+below are numbered S1 to S9, and those met while drawing the rest of the
+channel D7 to D10. The figures are from the clean-clone run of commit
+@CI@ unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - On a machine a third slower the frames bench gave no value at any
+       corner (not finished after 12 minutes), so five rows failed and
+       CI took 24.5 minutes.
+     - high
+     - The clock falls over half a tick, so only its rising edge stops
+       the time step; the lead-in chip (S6) makes the settle frame
+       unnecessary. The bench is given 30 minutes, and the models
+       configuration runs beside the layout configurations (failure
+       note Frames bench over its time budget).
+     - Every bench's run time against half its minutes in the CI log.
+   * - S2
+     - At start-up the output common mode rang at 12 to 14 MHz, up to
+       1 V about vcm, while the summing nodes sat below the input
+       pair's range.
+     - medium
+     - Steering devices from the OTA's tail to its cascode sources keep
+       the Miller capacitors' return alive with the pair starved
+       (failure note Output common mode ringing as the CMFB takes
+       hold). The new row startup_cm_excursion still misses its 0.2 V
+       from large-signal recovery (failure note Start-up common-mode
+       excursion after a pass through vcm).
+     - startup at every corner, cm_excursion_v per case.
+   * - S3
+     - cmfb_phase_margin was 51.5 degrees at fast_hot against the
+       plan's 60, and the phase lay within 20 degrees of -180 from
+       10 kHz to 300 kHz.
+     - medium
+     - CMFB attenuator capacitors 2:3 for phase lead at the crossover
+       and a 70 kOhm zero resistor; 68 degrees or more at every corner.
+       The phase below the crossover was not lifted; a reduced-gain step
+       run shows ringing only with 20 dB of loop gain lost (failure
+       note Common-mode margin lost in the drawn CMFB).
+     - cmfb_stb at vcm and at the peak swing at every corner.
+   * - S4
+     - The supply rejection was judged at 1 MHz alone; the chip rate's
+       harmonics reach 16 MHz, where slow_cold read 39.0 dB.
+     - high
+     - The psrr bench sweeps to 20 MHz and a row holds the worst point
+       from 100 kHz to 16 MHz at 40 dB; wider sample gates with the
+       PMOS matched to the native NMOS at slow_cold (failure note
+       Supply band at slow_cold).
+     - psrr with 20 seeds at every corner, supply_rejection_band.
+   * - S5
+     - The dark offset before subtraction, which the specification asks
+       to report, was computed and not reported.
+     - low
+     - Reported at each corner in the README and datasheet, and held on
+       the whole extracted channel by the channel configuration's row.
+     - frames; channel_dark on the extracted channel.
+   * - S6
+     - The first chip after a reset was invalid, because C_R and C_S do
+       not track while the sequencer idles.
+     - medium
+     - Every run opens with a lead-in chip (chip 15), so the first
+       frame after run is valid.
+     - logic bench (every frame_start after a tracked chip); frames,
+       whose dark frame is the first after the run starts.
+   * - S7
+     - The design bench ota_loop found no operating point.
+     - low
+     - Removed; ctia_stb, cmfb_stb and ota_gain hold what it informed.
+     - none needed.
+   * - S8
+     - The decks named the kit's path on this machine.
+     - low
+     - Every deck and the layout script reach the kit through PDK_ROOT,
+       and the layout script stops when it is unset.
+     - every run in CI.
+   * - S9
+     - The review's findings needed their cases, fixes and runs written
+       down.
+     - low
+     - This table and the failure notes it names.
+     - none needed.
+   * - D7
+     - The placed kit drivers of the first channel assembly failed DRC
+       (li1 pads beside the cells' own li1, met1 notches, met3 pads
+       grown sideways).
+     - low
+     - Contacts on the cells' own li1, bars clear of the pads (failure
+       note DRC faults at the placed kit drivers).
+     - DRC of the channel configuration.
+   * - D8
+     - The held n lines leave the channel on the side of the bias and
+       are 80 um longer than the p lines: 18 fF against 10 fF of
+       wiring on each held node, under 1% of its capacitance.
+     - low
+     - Accepted; the channel's dark offset row sees any effect.
+     - channel_dark at every corner.
+   * - D9
+     - Without the settle frame the dark frame is the first after the
+       run starts, and the decode error at tt rose from 0.016% to
+       0.027% of full scale while the channel settles into its
+       chip-periodic state.
+     - low
+     - Accepted as the harder case; 0.027% is well inside the 1% row.
+     - frames at every corner.
+   * - D10
+     - The benches of the models configuration simulate each block from
+       its own extraction, so the wiring between the blocks is missing.
+     - medium
+     - Wire loads on every net between the blocks from the extraction
+       of the drawn channel less the blocks' own (``make wiring``,
+       generated includes); the whole extracted channel has its own
+       row.
+     - frames, startup, model, and the CTIA fixture's benches.

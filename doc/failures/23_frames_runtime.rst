@@ -45,7 +45,43 @@ Attempts
 Fix
 ---
 
-Partial. The deck keeps reltol 3e-4 and the analog clock; Icarus through
-d_cosim cannot take the events that a digital oscillator schedules ahead
-of a rejected analog step. In CI the bench takes 9.2 to 9.6 minutes a
-corner, and the miss stands in signoff/pending.
+Found in two parts on a second machine of the same kind, where the
+bench ran 703 to 727 s a corner (three at once) and failed its 12-minute
+limit in a clean-clone CI run of commit f1e5e27.
+
+* The sequencer acts on rising clock edges alone. A 44 us cut of the
+  deck at tt (outside the project, commit f1e5e27) spent most of its
+  time points in the first 2 ns after each clock edge; a clock that
+  falls over half a tick instead of in 1 ns took 17% off that cut, and
+  the held values from chip 2 on agreed with the old clock's within
+  1 uV. The deck keeps its analog clock, so the co-simulation still
+  sees every edge at an accepted time point. A 20 ps edge, a sawtooth
+  clock and a 20 ns maximum step each moved the time by under 5%.
+* The lead-in chip of the sequencer makes the first frame after run
+  valid, so the settle frame went: eight frames, 262 us of transient
+  in place of 294 us.
+
+The table below gives the bench's time at tt, run alone with signoff
+sim on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, commit
+     - Time
+   * - nine frames, analog clock with 1 ns edges, three leaves extracted
+       (f1e5e27)
+     - 10.2 min
+   * - eight frames, clock falling over half a tick, three leaves
+       extracted (0944689)
+     - 7.9 min
+   * - the same with the array and bias extracted and the wire loads
+       between the blocks (working tree after 6ef8e88)
+     - 9.8 min
+
+The array's extraction adds some 480 capacitors to the deck, which gave
+back most of the gain. The bench's limit is now 30 minutes, over twice
+its time in CI; the models configuration runs beside the layout
+configurations so that CI stays within 20 minutes on 8 cores (the CI
+figures are in the README). The plan's 8 minutes is not met, and the
+item stays in signoff/pending with these figures.

@@ -29,9 +29,14 @@ against 0.077% with a settle frame ahead of the judged one.
 Fix
 ---
 
-The model bench runs one frame of the same currents ahead of the judged
-frame, as the frames bench does with its settle frame, and the block run
-leaves its first chip out of the fits. The channel itself is unchanged:
-the first chip of the first frame after a logic reset is not valid, and
-the startup row does not cover it. Tracking C_R and C_S while the
-sequencer idles would remove it and is left for the logic.
+The model bench first ran one frame of the same currents ahead of the
+judged frame, as the frames bench did with its settle frame. The
+sequencer now opens every run with a lead-in chip, chip 15 of the code
+table, in which C_R and C_S take their first step, and chip 0 of the
+first frame follows it as in a running channel. The settle frames of
+the frames and model benches were dropped: the model bench at tt then
+agreed within 0.082% of full scale (signoff sim, working tree after
+commit 6ef8e88), and the frames bench decodes its dark frame from the
+first frame after the run. The logic bench fails a frame_start that
+follows no tracked chip (38,578 failures on the sequencer without the
+lead-in, against its reference model, none with it).
