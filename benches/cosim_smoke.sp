@@ -47,8 +47,10 @@ abridge_out [ctia_rst_d shr_d shs_d frame_start_d code5_d]
 * ------------------------------------------------------------------
 
 * Reset is released at 200 ns and the clock edge at 250.5 ns is tick 1.
-* run, high from 500 ns, is sampled at tick 20 (1438 ns), so the first
-* active chip starts at 2188 ns. The bridge brings ctia_rst up from 0 V
+* run, high from 500 ns, is sampled at tick 20 (1438 ns), so the run's
+* lead-in chip (chip 15) starts at 2188 ns and chip 0 a chip later. Bit 5
+* of the code is 1 in chips 15 and 0 and falls when chip 1's code loads,
+* at tick 20 of chip 0. The bridge brings ctia_rst up from 0 V
 * at the start, and ctia_rst is unknown (vhalf) until the second clock
 * edge of reset, which td skips.
 .meas tran ctia_rst_fall   when v(ctia_rst)={vhalf}    fall=1 td=150n
@@ -71,7 +73,7 @@ abridge_out [ctia_rst_d shr_d shs_d frame_start_d code5_d]
 
 * The analysis stays a dot card, because ngspice 45 in batch mode ran a
 * tran given inside .control a second time, with the param measures failed.
-.tran 0.1n 4u
+.tran 0.1n 6u
 
 .control
 set num_threads=1
