@@ -815,8 +815,8 @@ The mended reset entry was judged by the sequencer bench before and
 after the fix: the RTL before it gave bench_failures = 24, every one a
 ctia_rst closing 1 ns after shr or shs opened (review finding 16).
 
-10 Drawn core
-=============
+10 Drawn channel
+================
 
 The OTA, the CMFB and the CDS network are drawn by one klayout.db script
 (``layout/gaucorr_core.py``, one module a leaf and one for the assembly)
@@ -857,10 +857,7 @@ Each leaf and the assembled core have a configuration of kind analog
 (signoff/gaucorr_LEAF.toml) that runs the kit's DRC in KLayout and
 Magic, LVS with Magic and netgen, and capacitance extraction, and holds
 the extracted cell to one row of its own. The rows and their figures are
-in the second results table of the README. The models configuration
-(signoff/gaucorr.toml) simulates every bench on the three extracted
-leaves; the wiring between them is taken from the extraction of the
-assembled core and stated in gaucorr_channel.spice. The supply rejection
+in the second results table of the README. The supply rejection
 of the whole extracted core, with every sample of the 20-seed run at
 every corner, is the row of the gaucorr_ctia configuration.
 
@@ -1000,6 +997,54 @@ or filter plates.
 
    Figure 10. gaucorr_bias: reference devices and bypass capacitors at
    the bottom, the vcm filter column and the interleaved divider above.
+
+The same script assembles gaucorr_channel, 357.2 x 644.6 um, from the
+GDS of the signed-off core, the array and the bias, with the kit's
+sky130_fd_sc_hd inverters placed as cells. The core keeps its own
+coordinates. The array lies under it, turned so that its detector pins
+form the channel's bottom edge, and each column's pair of inv_1 code
+drivers, with its own tap cell, stands between that column's two code
+lines above the array. The bus pair leaves the array at its two ends
+and rises beside the core on met4 between two vss shields, the same way
+on both sides, to the summing ports at the core's sides; the extraction
+gives each line 46.0 fF of wiring outside the blocks, equal to 0.01 fF.
+Every line that crosses one riser crosses the other too: the code and
+phase inputs run on met2 from the left edge across the whole width, and
+the held levels of each side leave on their own side. The phase drivers
+(inv_2 for the reset, inv_8 for the two sample phases, each a
+complement then a true gate) sit under the core's phase pins and feed
+them on met3. The bias stands right of the core with its three lines on
+met3 lanes to the core's bias pins, and its supplies reach the channel's
+supply straps on met4. The held n lines leave on the bias's side and
+carry 18 fF of wiring against 10 fF on the p lines, under 1% of the held
+capacitance. The script also writes a LEF view, build/layout/
+gaucorr_channel.lef, with every port on its own metal and the whole area
+obstructed on every routing layer, so that a larger top or a digital
+flow can place the channel.
+
+The channel's configuration (signoff/gaucorr_channel.toml) runs DRC and
+LVS of the whole channel, its extraction and the LEF check, and holds
+the whole extracted channel, with the sequencer through d_cosim, to a
+dark offset before subtraction of at most 0.25% of full scale at every
+corner (channel_dark bench: a dark frame and a full-scale one for the
+gain). The dark offset is removed by subtraction, so the row watches the
+drawn wiring rather than the decode: unequal loading of the bus pair or
+of a code line's crossings lands on it. The limit is five times the
+figure of the schematic channel.
+
+Every bench of the models configuration simulates the five blocks from
+their own extractions. The wiring between the blocks is added as a load
+on each net, the net's capacitance in the extraction of the channel less
+what the blocks' extractions hold on its ports, by ``make wiring``
+(``gaucorr/wiring.py``), which writes benches/channel_wiring.inc for the
+benches of the whole channel and benches/fixture_wiring.inc for the
+CTIA fixture. Both are generated and committed with the layout that
+they come from.
+
+.. figure:: img/layout_channel.png
+
+   Figure 11. gaucorr_channel: the core above, the bias to its right,
+   the code drivers and the array at the bottom (``make pictures``).
 
 11 Design benches and crossings
 ===============================
