@@ -84,15 +84,7 @@ class Block:
         self.trans = db.Trans(trans[0], d.nm(trans[1]), d.nm(trans[2]))
         canvas.cell.insert(db.CellInstArray(cell.cell_index(), self.trans))
         self.box = self.trans * cell.bbox()
-        self.pins = {}
-        for index in canvas.layout.layer_indexes():
-            info = canvas.layout.get_info(index)
-            if info.datatype != d.LABEL_PURPOSE:
-                continue
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    point = self.trans * shape.text.position()
-                    self.pins.setdefault(shape.text.string, []).append((um(point.x), um(point.y)))
+        self.pins = d.labels(canvas.layout, cell, self.trans)
 
     def __getitem__(self, name):
         return self.pins[name][0]

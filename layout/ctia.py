@@ -66,15 +66,7 @@ class Leaf:
         self.trans = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, 0, d.nm(y))
         canvas.cell.insert(db.CellInstArray(cell.cell_index(), self.trans))
         self.box = self.trans * cell.bbox()
-        self.ports = {}
-        for index in canvas.layout.layer_indexes():
-            info = canvas.layout.get_info(index)
-            if info.datatype != d.LABEL_PURPOSE:
-                continue
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    point = self.trans * shape.text.position()
-                    self.ports[shape.text.string] = (um(point.x), um(point.y))
+        self.ports = {name: places[-1] for name, places in d.labels(canvas.layout, cell, self.trans).items()}
 
     def __getitem__(self, name):
         return self.ports[name]

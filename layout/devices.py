@@ -356,6 +356,19 @@ def _ring(layout, cell, frame):
     return {"frame": frame, "tap": outer}
 
 
+def labels(layout, cell, trans):
+    """Every port label of a cell, name to its places in um under trans, in the cell's order."""
+    found = {}
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != LABEL_PURPOSE:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = trans * shape.text.position()
+                found.setdefault(shape.text.string, []).append((um(point.x), um(point.y)))
+    return found
+
+
 def place(canvas, device, x, y, mirror=False):
     """An instance with its origin at (x, y) um; mirror flips it about its vertical axis."""
     trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
