@@ -771,7 +771,8 @@ bench (``benches/logic/run_logic.sh``) and by the stock OpenROAD flow
   the two sample phases never overlapping, the idle state while rst_n or
   run is low, run starting and stopping at a chip boundary, and rst_n
   asserted at fifteen ticks of an active chip, 1 ns after and 1.5 ns
-  before a clock edge. It prints bench_failures.
+  before a clock edge, and a lead-in chip in which C_S tracks before
+  every frame that starts from idle. It prints bench_failures.
 - ``gaucorr_sequencer_reset_tb`` holds rst_n low over power-up and
   counts every output that is unknown from the fourth clock edge of
   reset on; it prints reset_unknowns.
@@ -1116,8 +1117,10 @@ commit 6d8f6da for the cds_switch rows).
      - 26.0
      - 23.3
    * - cosim_smoke
-     - shr, shs, ctia_rst and code edges after ctia_rst falls (ticks)
-     - 1, 3, 8, 16, 17, 20
+     - shr, shs and ctia_rst edges after ctia_rst falls in the lead-in
+       chip, then frame_start and the fall of code bit 5 in chip 0
+       (ticks; signoff sim at tt, commit of the lead-in chip)
+     - 1, 3, 8, 16, 17, 32, 52
      - same
      - same
 
@@ -1212,8 +1215,9 @@ it.
 12 Open items
 =============
 
-Every part of the specification is built. The items below are open or
-accepted; each stands in signoff/pending with its reason.
+Every part of the specification's channel is built; its later work, the
+four-row group, is not. The items below are open or accepted; each
+stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -1228,8 +1232,20 @@ accepted; each stands in signoff/pending with its reason.
      - 0.114 V of Vds at slow_cold, 0.2% current error at 1.62 V and 1%
        at 1.50 V. Accepted, not mended.
    * - frames bench run time
-     - 9.2 to 9.6 minutes a corner in CI (commit 3b11dd2), over the 8
-       minutes that the plan allows. Not mended.
+     - 9.8 minutes at tt run alone, with the five blocks extracted,
+       against the 8 minutes that the plan allows; within half of its
+       30-minute limit on a machine a third slower (failure note Frames
+       bench over its time budget). Accepted.
+   * - supply_rejection_band_stretch
+     - 46.5, 46.7 and 48.0 dB at tt, slow_cold and fast_hot against the
+       50 dB aim; the worst seeds are set by mismatch of the amplifier's
+       halves near 3.5 to 5 MHz, where the output common mode peaks
+       (failure note Supply band at slow_cold). Not mended.
+   * - four rows with the on-chip correlator
+     - the specification's later work (the architecture, Section 8): the
+       four-row group, the row ADC, its reference and the correlator are
+       not built yet, and the design review's findings 17 to 21 on that
+       plan have no run yet.
    * - startup_cm_excursion
      - the project's row on the output common mode's largest distance
        from 13/25 of VDD after it first comes within 50 mV of it reads
