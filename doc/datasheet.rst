@@ -1240,7 +1240,7 @@ stands in signoff/pending with its reason.
      - 46.5, 46.7 and 48.0 dB at tt, slow_cold and fast_hot against the
        50 dB aim; the worst seeds are set by mismatch of the amplifier's
        halves near 3.5 to 5 MHz, where the output common mode peaks
-       (failure note Supply band at slow_cold). Not mended.
+       (failure note Supply rejection band at slow_cold). Not mended.
    * - four rows with the on-chip correlator
      - the specification's later work (the architecture, Section 8): the
        four-row group, the row ADC, its reference and the correlator are

@@ -319,7 +319,9 @@ channel D7 to D10. The figures are from the clean-clone run of commit
      - The psrr bench sweeps to 20 MHz and a row holds the worst point
        from 100 kHz to 16 MHz at 40 dB; wider sample gates with the
        PMOS matched to the native NMOS at slow_cold (failure note
-       Supply band at slow_cold).
+       Supply rejection band at slow_cold). The ramp bow at slow_cold
+       grew with them, and the decode error there rose from 0.022% to
+       0.061% of full scale.
      - psrr with 20 seeds at every corner, supply_rejection_band.
    * - S5
      - The dark offset before subtraction, which the specification asks
