@@ -35,7 +35,6 @@ RISER     = 119.0
 SHIELDS   = (117.4, 120.6)
 RISER_W   = 0.6
 SHIELD_W  = 0.4
-SUM_Y     = 246.45   # summing ports of the core
 
 # held levels: met4 down from the core, then met3 to the edges
 HELD      = {"vs_p": -3.0, "vr_p": -5.0, "vs_n": -3.0, "vr_n": -5.0}
@@ -197,14 +196,15 @@ def draw(canvas, kit):
     # Bus pair: array ends, risers beside the core, summing ports
     # ------------------------------------------------------------------
     bus_y = array["bus_p"][1]
-    for net, sign in (("bus_p", -1), ("bus_n", 1)):
+    for summing, sign in (("sum_p", -1), ("sum_n", 1)):
         end = um(array.box.left) if sign < 0 else um(array.box.right)
+        entry_x, entry_y = core[summing]
         riser = sign * RISER
         canvas.wire("met2", [(end, bus_y), (riser, bus_y)], 0.6)
         stack(canvas, riser, bus_y, "met2", "met4")
-        canvas.rect("met4", riser - RISER_W / 2, bus_y, riser + RISER_W / 2, SUM_Y)
-        stack(canvas, riser, SUM_Y, "met2", "met4")
-        canvas.wire("met2", [(riser, SUM_Y), (sign * 115.8, SUM_Y)], PIN)
+        canvas.rect("met4", riser - RISER_W / 2, bus_y, riser + RISER_W / 2, entry_y)
+        stack(canvas, riser, entry_y, "met2", "met4")
+        canvas.wire("met2", [(riser, entry_y), (entry_x, entry_y)], PIN)
 
         # shields on the array's vss shield lines, which run to each end
         levels = sorted({y for _, y in array.all("vss")}, reverse=True)
@@ -212,7 +212,7 @@ def draw(canvas, kit):
             x = sign * shield
             canvas.wire("met2", [(end, level), (x + sign * 0.3, level)], 0.6)
             stack(canvas, x, level, "met2", "met4")
-            canvas.rect("met4", x - SHIELD_W / 2, level, x + SHIELD_W / 2, SUM_Y - 2.0)
+            canvas.rect("met4", x - SHIELD_W / 2, level, x + SHIELD_W / 2, entry_y - 2.0)
 
     # ------------------------------------------------------------------
     # Held levels out to the edges, each side on its own side
