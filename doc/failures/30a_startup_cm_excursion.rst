@@ -276,8 +276,8 @@ None. The row stands in signoff/pending as unmet with the figures of
 the Seen section. After three attempts the excursion is set by four
 things that no single block change removes:
 
-- vcm starts at ground behind the 2 us low-pass that Section 1 of the
-  channel architecture asks for, so in case c it is 0.38 to 0.54 V
+- vcm starts at ground behind the RC low-pass of Section 1 of the
+  channel architecture (tau 2 us), so in case c it is 0.38 to 0.54 V
   short of its final value when the outputs pass it.
 - A clamp cheap enough in leakage must be switched, and the switch
   needs a view of the output common mode that does not pass through
