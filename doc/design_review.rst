@@ -267,7 +267,7 @@ The signed-off channel was read once more against the specification, on
 a second machine of the same kind and in its sign-off logs. The findings
 below are numbered S1 to S9, and those met while drawing the rest of the
 channel D7 to D10. The figures are from the clean-clone run of commit
-@CI@ unless a row names another run.
+bf7f08c unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ channel D7 to D10. The figures are from the clean-clone run of commit
      - high
      - The clock falls over half a tick, so only its rising edge stops
        the time step; the lead-in chip (S6) makes the settle frame
-       unnecessary. The bench is given 30 minutes, and the models
+       unnecessary. The bench is given 40 minutes, and the models
        configuration runs beside the layout configurations (failure
        note Frames bench over its time budget).
      - Every bench's run time against half its minutes in the CI log.

@@ -80,8 +80,10 @@ sim on this machine.
      - 9.8 min
 
 The array's extraction adds some 480 capacitors to the deck, which gave
-back most of the gain. The bench's limit is now 30 minutes, over twice
-its time in CI; the models configuration runs beside the layout
-configurations so that CI stays within 20 minutes on 8 cores (the CI
-figures are in the README). The plan's 8 minutes is not met, and the
-item stays in signoff/pending with these figures.
+back most of the gain. In the clean-clone CI run of commit bf7f08c, with
+the models configuration beside the layout configurations, the bench
+took 12.1 to 12.2 minutes a corner and CI 18.6 minutes on 8 cores. The
+bench's limit is now 40 minutes: over twice its CI time, and a machine a
+third slower (16.3 minutes) stays within half of it. The plan's 8
+minutes is not met, and the item stays in signoff/pending with these
+figures.
