@@ -387,3 +387,13 @@ bf7f08c unless a row names another run.
        generated includes); the whole extracted channel has its own
        row.
      - frames, startup, model, and the CTIA fixture's benches.
+   * - D11
+     - The plan brings the bus pair into the core on its axis, but the
+       signed-off core takes its summing nodes at its two sides, 246 um
+       up.
+     - low
+     - The pair leaves the array at its two ends and rises on both
+       sides of the core, mirror-symmetric between vss shields, with
+       46.0 fF of wiring on each line; entering on the axis would mean
+       redrawing the signed-off CDS.
+     - channel_dark at every corner; the wire loads of make wiring.
