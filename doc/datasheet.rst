@@ -80,7 +80,7 @@ draws 0.49 mW at tt in the frames bench (README, results).
    * - Block
      - Contents
      - Current at tt
-   * - gaucorr_cell (16)
+   * - gaucorr_cell (16, drawn as gaucorr_array)
      - four nfet_01v8_lvt switches W 4 L 0.35, 13.3 kOhm at slow_cold
      - none
    * - gaucorr_ota
@@ -813,10 +813,11 @@ ctia_rst closing 1 ns after shr or shs opened (review finding 16).
 10 Drawn channel
 ================
 
-The OTA, the CMFB and the CDS network are drawn by one klayout.db script
-(``layout/gaucorr_core.py``, one module a leaf and one for the assembly)
-from the kit's devices, which Magic's device generators supply, and
-straight wires. ``make layout`` writes the GDS to build/layout. Every
+The five analog blocks (the OTA, the CMFB, the CDS network, the cell
+array and the bias) are drawn by one klayout.db script
+(``layout/gaucorr_core.py``, one module a block and one for each
+assembly) from the kit's devices, which Magic's device generators
+supply, and straight wires. ``make layout`` writes the GDS to build/layout. Every
 leaf has its two halves mirrored about a vertical axis.
 
 .. list-table::
