@@ -36,7 +36,10 @@ corners, from one run of `.ci/run` (which calls `make check`, and so
 `signoff run` on every configuration in `signoff/`) in a clean clone of
 commit bf7f08c on 2026-12-23, beside a copy of the lock and with an empty
 HOME: 171 unit tests passed, every configuration of kind analog ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, its one miss (startup_cm_excursion) in `signoff/pending`, in 18.6 minutes on 8
-cores. In the first table the five analog blocks (array, bias, OTA,
+cores. A second run of the same kind on commit 81fc096, which since
+bf7f08c raised the frames and channel dark offset benches' limits and
+changed documents, passed the same way in 18.6 minutes and gave the same
+tables. In the first table the five analog blocks (array, bias, OTA,
 CMFB and CDS network) are simulated from their extracted layouts
 (capacitance only), with the wiring between them as loads taken from
 the extraction of the drawn channel, and the drivers from the kit's
