@@ -223,16 +223,17 @@ own rows after them, with its worst figure at each corner, over mismatch
 samples and conditions, and the source of the figure. The channel's rows
 come from the five extracted blocks (array, bias, OTA, CMFB and CDS
 network), with the kit's drivers as netlists and the wiring between the
-blocks as the loads of Section 10. The model's rows come from the real-
-number model, whose parameters the model bench takes from block runs on
-the same extracted blocks at the same corner. The logic and flow rows
-have no analog corner and stand under tt. Every figure is from one run
-of the CI script in a clean clone of commit bf7f08c on 2026-12-23 with
-an empty HOME, which ran ``signoff run`` on every configuration (the
-seven configurations of kind analog ended SIGNOFF PASS, and the models
-configuration SIGNOFF OPEN with startup_cm_excursion, the one row that
-it misses, in signoff/pending). The same run on commit 81fc096, which
-raised two benches' limits and changed documents, gave the same tables.
+blocks as the loads of Section 10. The model's rows come from the
+real-number model, whose parameters the model bench takes from block
+runs on the same extracted blocks at the same corner. The logic and flow
+rows have no analog corner and stand under tt. Every figure is from one
+run of the CI script in a clean clone of commit bf7f08c on 2026-12-23
+with an empty HOME, which ran ``signoff run`` on every configuration
+(the seven configurations of kind analog ended SIGNOFF PASS, and the
+models configuration SIGNOFF OPEN with startup_cm_excursion, the one row
+that it misses, in signoff/pending). The same run on commit 81fc096,
+which raised two benches' limits and changed documents, gave the same
+tables.
 
 The dark offset before subtraction, which the specification asks to be
 reported, was 0.045, 0.042 and 0.048% of full scale at tt, slow_cold
