@@ -194,12 +194,7 @@ def noise_deck(environment):
 def frame_deck(environment, currents=frames.UNEQUAL, settle=SETTLE_FRAMES):
     if not COSIM.exists():
         raise ModelError(f"{COSIM.relative_to(ROOT)} is missing; make all builds it")
-    detectors = []
-    for cell in range(codes.CELLS):
-        detectors += [f"idet{cell} det_a{cell} det_b{cell} {currents[cell] * 1e9:.6g}n",
-                      f"cdet_a{cell} det_a{cell} 0 500f",
-                      f"cdet_b{cell} det_b{cell} 0 500f"]
-    code_bus = " ".join(f"code{j}" for j in range(codes.CELLS))
+    detectors = [f"idet{cell} det_a{cell} det_b{cell} {currents[cell] * 1e9:.6g}n" for cell in range(codes.CELLS)]
     stop = frames.FIRST_CHIP + (settle + 1) * FRAME + 2 * TICK - CHIP + frames.READ_TICK * TICK
     return "\n".join([
         "gaucorr model frame run: channel and sequencer, one judged frame",
@@ -211,29 +206,13 @@ def frame_deck(environment, currents=frames.UNEQUAL, settle=SETTLE_FRAMES):
         f".param tick  = {TICK}",
         ".param vhalf = {0.5*vdd}",
         "",
-        "* supply, reference current",
-        "vsupply  vdd_src  0     {vdd}",
-        "rsupply  vdd_src  vdd   1",
-        "iiref    vdd      iref  10u",
-        "riref    vdd      iref  10meg",
-        "",
-        "* sequencer as in the frames bench, chip 0 opens at 4 us",
-        f".include {ROOT}/benches/sequencer_drive.inc",
+        "* channel, sequencer and loads as in the frames bench, chip 0 opens at 4 us",
+        f".include {ROOT}/benches/channel_frame.inc",
+        f".include {ROOT}/benches/channel_wiring.inc",
         f'.model sequencer d_cosim (simulation="ivlng" delay=0.3n sim_args=["{COSIM}"])',
         "",
         "* detectors, the same currents in every frame",
         *detectors,
-        "",
-        "xdut vdd 0 iref",
-        "+ " + " ".join(f"det_a{j}" for j in range(codes.CELLS)),
-        "+ " + " ".join(f"det_b{j}" for j in range(codes.CELLS)),
-        "+ " + code_bus,
-        "+ ctia_rst shr shs vr_p vr_n vs_p vs_n ctia_p ctia_n gaucorr_channel",
-        f".include {ROOT}/benches/channel_wiring.inc",
-        "cload_vrp  vr_p  0  30f",
-        "cload_vrn  vr_n  0  30f",
-        "cload_vsp  vs_p  0  30f",
-        "cload_vsn  vs_n  0  30f",
         "",
         ".options reltol=3e-4",
         f".tran 2n {stop:.6e} 0 10n",
