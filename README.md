@@ -39,7 +39,9 @@ HOME: 171 unit tests passed, every configuration of kind analog ended SIGNOFF PA
 cores. A second run of the same kind on commit 81fc096, which since
 bf7f08c raised the frames and channel dark offset benches' limits and
 changed documents, passed the same way in 18.6 minutes and gave the same
-tables. In the first table the five analog blocks (array, bias, OTA,
+tables, and so did a third on commit 462ab46, which also shares the frame
+benches' common deck lines and the wire-load generator's writer (13.8
+minutes, on a machine with less else running). In the first table the five analog blocks (array, bias, OTA,
 CMFB and CDS network) are simulated from their extracted layouts
 (capacitance only), with the wiring between them as loads taken from
 the extraction of the drawn channel, and the drivers from the kit's
