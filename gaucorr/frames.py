@@ -25,7 +25,13 @@ PEAK_CHIP = 0                # ten cells push one way
 SWUNG_CHIP = 3               # ten cells push the other way
 FRAMES = ("dark", "full", "unequal", "ten", "mixed", *(f"hot{cell}" for cell in HOT_CELLS))
 JUDGED = ("unequal", "ten", "mixed")
-OFFSET_PLAN = ("dark", "full")   # the drawn channel's dark offset bench
+
+# the drawn channel's bench: each judged frame after a different one, whose
+# last chip the held levels carry into the judged frame's first
+LIT = {"lit10": (0, 5, 6, 7, 9, 10, 11, 13, 14, 15), "lit6": (1, 2, 3, 4, 8, 12)}
+UNEVEN = [1e-9 * value for value in (0.6, 49.0, 48.8, 48.6, 48.4, 0.8, 1.0, 1.2,
+                                     0.4, 49.6, 49.4, 49.2, 49.8, 50.0, 0.0, 0.2)]
+CHANNEL_PLAN = ("dark", "full", "lit10", "uneven", "lit6", "hot2")
 
 GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
 HELD = ("vr_p", "vr_n", "vs_p", "vs_n")
@@ -52,6 +58,12 @@ def currents(frame):
         return np.full(codes.CELLS, FULL_SCALE)
     if frame == "unequal":
         return np.array(UNEQUAL)
+    if frame == "uneven":
+        return np.array(UNEVEN)
+    if frame in LIT:
+        lit = np.zeros(codes.CELLS)
+        lit[list(LIT[frame])] = FULL_SCALE
+        return lit
     if frame == "ten":
         return FULL_SCALE * majority(PEAK_CHIP)
     if frame == "mixed":
@@ -193,21 +205,46 @@ def phase_gap(record):
     return min(gaps) * 1e9
 
 
-def offset_main(arguments):
-    """The dark offset bench of the drawn channel: a dark frame and a full one."""
+def channel_figures(decoded):
+    """Figures of the drawn channel's bench: frame uneven after lit10 and
+    hot2 after lit6, with the dark offset before subtraction."""
+    dark, gain = normalisation(decoded, CHANNEL_PLAN)
+
+    def estimate(frame):
+        return (np.asarray(decoded[frame]) - dark) / gain
+
+    error = np.abs(estimate("uneven") - currents("uneven")) / FULL_SCALE
+    crosstalk = np.delete(np.abs(estimate("hot2")), 2) / FULL_SCALE
+    return {
+        "estimate": estimate("uneven"),
+        "dark": dark / gain,
+        "decode_error_pct": 100 * error.max(),
+        "worst_cell": int(error.argmax()),
+        "crosstalk_pct": 100 * crosstalk.max(),
+        "dark_offset_pct": dark_offset_pct(dark, gain),
+        "gain": gain,
+    }
+
+
+def channel_main(arguments):
+    """The drawn channel's bench: dark and full frames, then two judged
+    frames, each after a different frame."""
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), "v(xdut.rst_t)"]
     record = waves.read(os.path.join(folder, "frames.dat"), needed)
-    dark, gain = normalisation(frame_values(record, OFFSET_PLAN), OFFSET_PLAN)
-    print(f"* gain {gain * 1e-6:.4f} mV per nA")
+    results = channel_figures(frame_values(record, CHANNEL_PLAN))
+    estimate, dark = results.pop("estimate"), results.pop("dark")
+    print(f"* gain {results.pop('gain') * 1e-6:.4f} mV per nA, worst cell of uneven {results.pop('worst_cell')}")
     for cell in range(codes.CELLS):
-        print(f"* cell {cell:2d}  dark {dark[cell] / gain * 1e9:7.4f} nA")
-    print(f"dark_offset_pct = {dark_offset_pct(dark, gain):.6g}")
+        print(f"* cell {cell:2d}  dark {dark[cell] * 1e9:7.4f} nA  uneven true {UNEVEN[cell] * 1e9:5.2f} nA"
+              f"  decoded {estimate[cell] * 1e9:7.3f} nA")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(arguments):
-    if arguments and arguments[0] == "offset":
-        return offset_main(arguments[1:])
+    if arguments and arguments[0] == "channel":
+        return channel_main(arguments[1:])
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), *(f"v(xdut.{gate})" for gate in GATES)]
     record = waves.read(os.path.join(folder, "frames.dat"), needed)

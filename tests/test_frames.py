@@ -230,34 +230,87 @@ def test_committed_stimulus_is_current():
 
 
 # ----------------------------------------------------------------------
-# the drawn channel's dark offset bench
+# the drawn channel's bench
 # ----------------------------------------------------------------------
-def offset_files(folder, offset=None, plan=frames.OFFSET_PLAN):
-    write_record(folder / "frames.dat", record_from(chip_values(plan=plan, offset=offset)))
+def channel_files(folder, offset=None, plan=frames.CHANNEL_PLAN, memory=0.0):
+    write_record(folder / "frames.dat", record_from(chip_values(plan=plan, offset=offset, memory=memory)))
 
 
-def test_offset_bench_known_answer(tmp_path, capsys):
+def figure(text, name):
+    return float(next(line for line in text.splitlines() if line.startswith(f"{name} = ")).split("=")[1])
+
+
+def test_channel_plan_judges_frames_after_different_ones():
+    plan = frames.CHANNEL_PLAN
+    for judged, before in (("uneven", "lit10"), ("hot2", "lit6")):
+        assert plan[plan.index(judged) - 1] == before
+        assert not np.allclose(frames.currents(judged), frames.currents(before))
+    assert np.all(frames.currents("lit10") + frames.currents("lit6") == frames.FULL_SCALE)
+
+
+def test_channel_bench_of_an_ideal_channel(tmp_path, capsys):
+    channel_files(tmp_path)
+    frames.main(["channel", str(tmp_path)])
+    out = capsys.readouterr().out
+    for name in ("decode_error_pct", "crosstalk_pct", "dark_offset_pct"):
+        assert figure(out, name) < 1e-6
+
+
+def test_channel_bench_dark_offset_known_answer(tmp_path, capsys):
     offset = np.zeros(16)
     offset[3] = 16 * 0.002 * GAIN * frames.FULL_SCALE
-    offset_files(tmp_path, offset)
-    frames.main(["offset", str(tmp_path)])
+    channel_files(tmp_path, offset)
+    frames.main(["channel", str(tmp_path)])
     out = capsys.readouterr().out
     assert "dark_offset_pct = 0.2\n" in out
+    assert figure(out, "decode_error_pct") < 1e-6
 
 
-def test_offset_bench_takes_the_larger_of_two_cells_in_either_order(tmp_path, capsys):
+def test_channel_bench_dark_offset_takes_the_larger_cell_in_either_order(tmp_path, capsys):
     for first, second in ((0.002, -0.003), (-0.003, 0.002)):
-        offset = np.zeros(16)
-        offset[0] = 16 * first * GAIN * frames.FULL_SCALE
-        offset[5] = 16 * second * GAIN * frames.FULL_SCALE
+        cells = np.zeros(16)
+        cells[0] = 16 * first * GAIN * frames.FULL_SCALE
+        cells[5] = 16 * second * GAIN * frames.FULL_SCALE
         # chip offsets that decode to the two cells' values
-        chips = codes.matrix().T @ (np.eye(16)[0] * offset[0] + np.eye(16)[5] * offset[5]) / 16
-        offset_files(tmp_path, chips)
-        frames.main(["offset", str(tmp_path)])
+        channel_files(tmp_path, codes.matrix().T @ cells / 16)
+        frames.main(["channel", str(tmp_path)])
         assert "dark_offset_pct = 0.3\n" in capsys.readouterr().out
 
 
-def test_offset_bench_without_its_full_frame_fails(tmp_path):
-    offset_files(tmp_path, plan=("dark",))
+def test_channel_bench_shows_chip_to_chip_memory(tmp_path, capsys):
+    """A memory of the previous chip's value carries the last chip of
+    lit10 into the first of uneven, and the decoded error follows it."""
+    channel_files(tmp_path, memory=0.005)
+    frames.main(["channel", str(tmp_path)])
+    out = capsys.readouterr().out
+    values = chip_values(plan=frames.CHANNEL_PLAN, memory=0.005)
+    decoded = {frame: frames.decode(values[n * 16:(n + 1) * 16]) for n, frame in enumerate(frames.CHANNEL_PLAN)}
+    dark, gain = frames.normalisation(decoded, frames.CHANNEL_PLAN)
+    error = np.abs((decoded["uneven"] - dark) / gain - frames.currents("uneven")).max() / frames.FULL_SCALE
+    crosstalk = np.delete(np.abs((decoded["hot2"] - dark) / gain), 2).max() / frames.FULL_SCALE
+    assert figure(out, "decode_error_pct") == pytest.approx(100 * error, rel=1e-4)
+    assert figure(out, "crosstalk_pct") == pytest.approx(100 * crosstalk, rel=1e-4)
+    assert 0.2 < figure(out, "decode_error_pct") < 5
+    assert figure(out, "crosstalk_pct") > 0.1
+
+
+def test_channel_bench_crosstalk_ignores_the_lit_cell(tmp_path, capsys):
+    plan = list(frames.CHANNEL_PLAN)
+    plan[plan.index("hot2")] = "hot10"
+    channel_files(tmp_path, plan=plan)
+    frames.main(["channel", str(tmp_path)])
+    assert figure(capsys.readouterr().out, "crosstalk_pct") == pytest.approx(100.0, rel=1e-6)
+
+
+def test_channel_bench_without_its_last_frame_fails(tmp_path):
+    channel_files(tmp_path, plan=frames.CHANNEL_PLAN[:-1])
     with pytest.raises(frames.FrameError, match="needs"):
-        frames.main(["offset", str(tmp_path)])
+        frames.main(["channel", str(tmp_path)])
+
+
+def test_committed_channel_stimulus_is_current():
+    from gaucorr import stimulus
+    assert (stimulus.BENCHES / "channel_stimulus.inc").read_text() == stimulus.text("channel_stimulus.inc")
+    for moment in stimulus.change_times(frames.CHANNEL_PLAN):
+        tick = round((moment - frames.FIRST_CHIP) / frames.TICK) % frames.CHIP_TICKS
+        assert 17 < tick < 32
