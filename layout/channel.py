@@ -36,8 +36,12 @@ SHIELDS   = (117.4, 120.6)
 RISER_W   = 0.6
 SHIELD_W  = 0.4
 
-# held levels: met4 down from the core, then met3 to the edges
-HELD      = {"vs_p": -3.0, "vr_p": -5.0, "vs_n": -3.0, "vr_n": -5.0}
+# held levels: met4 down from the core, then met3 to the edges, the
+# outer pin (vr) above and the inner one (vs) below a vss shield
+HELD      = {"vr_p": -3.0, "vs_p": -6.0, "vr_n": -3.0, "vs_n": -6.0}
+HELD_SHIELD   = -4.5     # met3 between the two lines
+HELD_SHIELD_W = 1.0
+RISER_GAP     = 40.4     # met4 shield between the two risers, |x|
 
 # phase drivers under the core, row origin
 PHASE_Y   = -14.0
@@ -217,6 +221,9 @@ def draw(canvas, kit):
     # ------------------------------------------------------------------
     # Held levels out to the edges, each side on its own side
     # ------------------------------------------------------------------
+    # A step of the signal line coupled into the held reset line stays in
+    # the next chip's CDS value, so the two run apart with vss between
+    # them from the core's edge to the channel's.
     for net, y in HELD.items():
         x, _ = core[net]
         edge = LEFT if x < 0 else right
@@ -224,6 +231,17 @@ def draw(canvas, kit):
         stack(canvas, x, y, "met3", "met4")
         canvas.wire("met3", [(x, y), (edge - (0.2 if x < 0 else -0.2), y)], PIN)
         port(canvas, "met3", edge + (0.2 if x < 0 else -0.2), y, net, ports)
+
+    half = HELD_SHIELD_W / 2
+    for sign, edge in ((-1, LEFT), (1, right)):
+        gap = sign * RISER_GAP
+        canvas.rect("met3", gap, HELD_SHIELD - half, edge, HELD_SHIELD + half)
+        canvas.rect("met4", gap - 0.3, HELD_SHIELD, gap + 0.3, -0.4)
+        stack(canvas, gap, HELD_SHIELD, "met3", "met4", along="x")
+
+        # tied to the bus shields where their met4 crosses
+        for shield in SHIELDS:
+            stack(canvas, sign * shield, HELD_SHIELD, "met3", "met4", along="y")
 
     # ------------------------------------------------------------------
     # Phase drivers: complement then true gate, as in the schematic
@@ -256,6 +274,7 @@ def draw(canvas, kit):
     vdd_x, _ = core["vdd"]
     canvas.rect("met1", vdd_x - 0.4, PHASE_Y + CELL_HEIGHT, vdd_x + 0.4, 0.3)
     canvas.rect("met1", vss_x - 0.4, PHASE_Y, vss_x + 0.4, 0.3)
+    stack(canvas, vss_x, HELD_SHIELD, "met1", "met3", along="x")
     link = row_end + 0.4
     canvas.rect("met1", row_end - 0.2, PHASE_Y + CELL_HEIGHT - 0.24, link + 0.3, PHASE_Y + CELL_HEIGHT + 0.24)
     stack(canvas, link, PHASE_Y + CELL_HEIGHT, "met1", "met2")
@@ -358,6 +377,8 @@ def draw(canvas, kit):
         stack(canvas, x, foot, layer, "met4")
         canvas.wire("met4", [(x, foot), (x, strap)], 1.0)
         stack(canvas, x, strap, "met2", "met4")
+        if net == "vss":
+            stack(canvas, x, HELD_SHIELD, "met3", "met4", along="x")
 
     # ------------------------------------------------------------------
     # Ports on the blocks' own pins
