@@ -2,11 +2,21 @@
 # wiring.py  wire loads between the drawn blocks
 # ----------------------------------------------------------------------
 """The benches of the models configuration simulate each drawn block from
-its own extraction, so the wiring between the blocks is added as a load
-on each net: the capacitance of the net in the extraction of the whole
-drawn channel less what the blocks' own extractions hold on the ports
-that it joins. Couplings count in full on both of their nets, here and
-in the blocks, and the remainder goes to ground."""
+its own extraction, so the wiring between the blocks is added to them
+from the extraction of the whole drawn channel, less what the blocks'
+own extractions hold on the ports that each net joins.
+
+A coupling between two nets that the benches drive, every net below but
+the code lines, is kept as a capacitor between them. Its value is the
+channel's coupling of the pair less the coupling of the two ports inside
+each block that holds both. The rest of each net's capacitance goes to
+ground, its channel total less its ports' totals and its kept couplings.
+
+A pair is kept only if its remainder is at least 0.01 fF. A smaller
+remainder, or a negative one where the blocks hold more than the channel,
+is not written and stays in the ground loads, since the totals count it
+on both nets. A negative ground remainder is written as 0, and a
+capacitor with both ends on one net loads nothing and is skipped."""
 
 import re
 import sys
@@ -45,6 +55,15 @@ PORTS = ("ctia_p", "ctia_n", "vr_p", "vr_n", "vs_p", "vs_n")
 # the CTIA fixture's names of the same nets
 FIXTURE = {"bus_p": "sum_p", "bus_n": "sum_n"}
 
+# Keep the couplings between all nets but the code lines. Inverters drive
+# the code lines, which change only during reset, so a coupling to one
+# acts as a load to ground.
+COUPLED = tuple(net for net in NETS if not net.startswith("code_"))
+
+# Couplings under this go to ground. The includes print them to 0.01 fF,
+# and a line for each negligible pair would only crowd the benches.
+SMALLEST = 0.01e-15
+
 
 class WiringError(ValueError):
     pass
@@ -53,9 +72,9 @@ class WiringError(ValueError):
 UNITS = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
-def capacitance(text):
-    """Total capacitance of each net of an extracted netlist, F."""
-    totals = {}
+def capacitors(text):
+    """Each capacitor of an extracted netlist as its two nets and value, F."""
+    found = []
     for line in text.splitlines():
         if not line[:1] in ("C", "c"):
             continue
@@ -65,16 +84,51 @@ def capacitance(text):
         match = re.fullmatch(r"([-+0-9.eE]+)([afpn]?)F?", words[3])
         if not match:
             raise WiringError(f"capacitor value not a number: {line!r}")
-        value = float(match.group(1)) * UNITS[match.group(2)]
-        for net in words[1:3]:
-            totals[net] = totals.get(net, 0.0) + value
-    if not totals:
+        found.append((words[1], words[2], float(match.group(1)) * UNITS[match.group(2)]))
+    if not found:
         raise WiringError("no capacitor in the extracted netlist")
+    return [(first, second, value) for first, second, value in found if first != second]
+
+
+def capacitance(text):
+    """Total capacitance of each net of an extracted netlist, F."""
+    totals = {}
+    for first, second, value in capacitors(text):
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
     return totals
 
 
-def wire_loads(channel, blocks):
-    """Wire load of each channel net, F, from the totals of the channel and of each block."""
+def couplings(text):
+    """Coupling of each pair of nets of an extracted netlist, F, keyed by the sorted pair."""
+    pairs = {}
+    for first, second, value in capacitors(text):
+        pair = tuple(sorted((first, second)))
+        pairs[pair] = pairs.get(pair, 0.0) + value
+    return pairs
+
+
+def coupling(pairs, first, second):
+    return pairs.get(tuple(sorted((first, second))), 0.0)
+
+
+def kept_couplings(channel, blocks):
+    """Coupling kept between each pair of COUPLED nets, F, from the pairs of the channel and of each block."""
+    kept = {}
+    for index, first in enumerate(COUPLED):
+        for second in COUPLED[index + 1:]:
+            remainder = coupling(channel, FLAT.get(first, first), FLAT.get(second, second))
+            for first_block, first_port in NETS[first]:
+                for second_block, second_port in NETS[second]:
+                    if first_block == second_block:
+                        remainder -= coupling(blocks[first_block], first_port, second_port)
+            if remainder >= SMALLEST:
+                kept[first, second] = remainder
+    return kept
+
+
+def wire_loads(channel, blocks, kept):
+    """Ground load of each channel net, F, from the totals of the channel and of each block and the kept couplings."""
     loads = {}
     for net, ports in NETS.items():
         flat = FLAT.get(net, net)
@@ -85,12 +139,18 @@ def wire_loads(channel, blocks):
             if port not in blocks[block]:
                 raise WiringError(f"port {port} of {block} has no capacitance in its extraction")
             held += blocks[block][port]
-        loads[net] = channel[flat] - held
+        coupled = sum(value for pair, value in kept.items() if net in pair)
+        loads[net] = channel[flat] - held - coupled
     return loads
 
 
 def lines(loads, name_of):
     return [f"cw_{net:<8s} {name_of(net):<16s} 0  {max(load, 0.0) * 1e15:.1f}f" for net, load in loads.items()]
+
+
+def coupling_lines(kept, name_of):
+    return [f"cc_{first}_{second}  {name_of(first)}  {name_of(second)}  {value * 1e15:.2f}f"
+            for (first, second), value in kept.items()]
 
 
 def channel_node(net):
@@ -100,16 +160,19 @@ def channel_node(net):
     return f"xdut.xctia.{net}" if net == "cm_ctrl" else f"xdut.{net}"
 
 
-def write(loads, label):
+def write(loads, kept, label):
     files = (("channel_wiring.inc", "wire loads between the blocks of xdut", channel_node),
              ("fixture_wiring.inc", "the same loads on the CTIA fixture's nets", lambda net: FIXTURE.get(net, net)))
     written = []
     for name, title, node in files:
         header = ["* " + "-" * 70, f"* {name}  {title}", "* " + "-" * 70,
-                  f"* Generated by python3 -m gaucorr.wiring from the extractions of {label}; do not edit.",
-                  "* A negative remainder, where the blocks hold more than the channel, is 0.", ""]
+                  f"* Generated by python3 -m gaucorr.wiring from the extractions of {label}. Do not edit.",
+                  "* A negative ground remainder, where the blocks hold more than the channel, is 0.",
+                  "* A coupling between driven nets under 0.01 fF stays in the ground loads.", ""]
+        body = (["* loads to ground"] + lines(loads, node) + ["", "* couplings between driven nets"]
+                + coupling_lines(kept, node))
         path = ROOT / "benches" / name
-        path.write_text("\n".join(header + lines(loads, node)) + "\n")
+        path.write_text("\n".join(header + body) + "\n")
         written.append(path)
     return written
 
@@ -121,12 +184,15 @@ def main(arguments):
     missing = [str(path) for path in paths.values() if not path.exists()]
     if missing:
         raise WiringError(f"extractions missing (make wiring makes them): {', '.join(missing)}")
-    channel = capacitance(paths["gaucorr_channel"].read_text())
-    blocks = {name: capacitance(paths[name].read_text()) for name in BLOCKS}
-    loads = wire_loads(channel, blocks)
+    channel = paths["gaucorr_channel"].read_text()
+    blocks = {name: paths[name].read_text() for name in BLOCKS}
+    kept = kept_couplings(couplings(channel), {name: couplings(text) for name, text in blocks.items()})
+    loads = wire_loads(capacitance(channel), {name: capacitance(text) for name, text in blocks.items()}, kept)
     for net, load in loads.items():
         print(f"* {net:<8s} {load * 1e15:8.2f} fF")
-    for path in write(loads, " ".join(arguments)):
+    for (first, second), value in kept.items():
+        print(f"* {first:<8s} {second:<8s} {value * 1e15:8.2f} fF")
+    for path in write(loads, kept, " ".join(arguments)):
         print(f"wrote {path.relative_to(ROOT)}")
 
 
