@@ -13,7 +13,8 @@ offset is what the gates' injection and the dark current leave of a dark
 chip. Every term is fitted to short transistor runs of the CTIA at the
 corner that signoff sets, and the noise is the CDS-weighted .noise estimate
 with the sampled kT/C. The model then runs in Icarus behind the sequencer
-and is compared with one transistor frame of the channel."""
+and is compared with the transistor run of the channel on a frame of
+unequal currents after a different frame, which the memory term reaches."""
 
 import os
 import subprocess
@@ -23,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, frames, noise, waves
+from . import codes, frames, noise, stimulus, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "cosim" / "gaucorr_sequencer_cosim.vvp"
@@ -44,8 +45,8 @@ BLOCK_LEVELS = (0, 0, 1, 10, 0, -10, 0, 5, -5, 2.5, -2.5, 0)
 BLOCK_FIRST = 1e-6
 PROBE_BEFORE = 3e-9                 # tracked level read this long before a gate opens
 
-# transistor frame: the run's lead-in chip, then the judged frame
-SETTLE_FRAMES = 0
+# transistor run: the lead-in chip, frame lit10, then the judged frame
+FRAME_PLAN = ("lit10", "uneven")
 NOISE_FRAMES = 4000
 SEED = 1
 
@@ -191,13 +192,13 @@ def noise_deck(environment):
         ""])
 
 
-def frame_deck(environment, currents=frames.UNEQUAL, settle=SETTLE_FRAMES):
+def frame_deck(environment, plan=FRAME_PLAN):
     if not COSIM.exists():
         raise ModelError(f"{COSIM.relative_to(ROOT)} is missing; make all builds it")
-    detectors = [f"idet{cell} det_a{cell} det_b{cell} {currents[cell] * 1e9:.6g}n" for cell in range(codes.CELLS)]
-    stop = frames.FIRST_CHIP + (settle + 1) * FRAME + 2 * TICK - CHIP + frames.READ_TICK * TICK
+    detectors = [stimulus.source(cell, plan) for cell in range(codes.CELLS)]
+    stop = frames.FIRST_CHIP + len(plan) * FRAME + 2 * TICK - CHIP + frames.READ_TICK * TICK
     return "\n".join([
-        "gaucorr model frame run: channel and sequencer, one judged frame",
+        "gaucorr model frame run: channel and sequencer, judged frame last",
         "* Written by python3 -m gaucorr.model for each run.",
         *includes(environment),
         f".include {ROOT}/spice/gaucorr_ctia.spice",
@@ -211,7 +212,7 @@ def frame_deck(environment, currents=frames.UNEQUAL, settle=SETTLE_FRAMES):
         f".include {ROOT}/benches/channel_wiring.inc",
         f'.model sequencer d_cosim (simulation="ivlng" delay=0.3n sim_args=["{COSIM}"])',
         "",
-        "* detectors, the same currents in every frame",
+        f"* detectors, frames {' '.join(plan)}",
         *detectors,
         "",
         ".options reltol=3e-4",
@@ -555,18 +556,18 @@ def main(arguments, environment=os.environ):
                      f"{environment.get('SIGNOFF_VDD', '?')} V {environment.get('SIGNOFF_TEMP', '?')} C, "
                      f"block run and .noise of this folder")
 
-    # one transistor frame of the channel with the sequencer
+    # the channel's transistors with the sequencer, judged frame last
     simulate(folder, "model_frame", frame_deck(environment))
     record = waves.read(folder / "frame.dat", ["v(vdd)", "v(frame_start)", "v(vr_p)", "v(vr_n)",
                                                "v(vs_p)", "v(vs_n)", "v(xdut.rst_t)"])
-    chips = frames.chip_values(record, (SETTLE_FRAMES + 1) * codes.CHIPS)
+    chips = frames.chip_values(record, len(FRAME_PLAN) * codes.CHIPS)
     transistors = frames.decode(chips[-codes.CHIPS:])
 
-    # the model: the same frame without noise, then a long noisy record
-    plan = [frames.UNEQUAL] * (SETTLE_FRAMES + 1) + [np.zeros(codes.CELLS), frames.currents("full")]
+    # the model: the same frames without noise, then a long noisy record
+    plan = [frames.currents(frame) for frame in FRAME_PLAN] + [np.zeros(codes.CELLS), frames.currents("full")]
     quiet = decode_all(run_model(folder, parameter_path, plan, seed, noisy=False, name="model_quiet"))
     scale = full_scale(quiet[-2], quiet[-1])
-    model = quiet[SETTLE_FRAMES]
+    model = quiet[len(FRAME_PLAN) - 1]
     noisy = decode_all(run_model(folder, parameter_path, [frames.UNEQUAL] * NOISE_FRAMES, seed,
                                  noisy=True, name="model_noisy"))
     snr = cell_snr(noisy, scale)
@@ -580,7 +581,7 @@ def main(arguments, environment=os.environ):
           f"at {corner_temperature(environment):g} C")
     print(f"* decoded full scale {scale * 1e3:.4f} mV (model)")
     for cell in range(codes.CELLS):
-        print(f"* cell {cell:2d}  {frames.UNEQUAL[cell] * 1e9:6.2f} nA  transistors {transistors[cell] * 1e3:8.4f} mV"
+        print(f"* cell {cell:2d}  {frames.currents(FRAME_PLAN[-1])[cell] * 1e9:6.2f} nA  transistors {transistors[cell] * 1e3:8.4f} mV"
               f"  model {model[cell] * 1e3:8.4f} mV  snr {snr[cell]:6.2f} dB")
     print(f"* snr over {NOISE_FRAMES} model frames: worst cell {int(np.argmin(snr))}, mean {np.mean(snr):.2f} dB")
     print(f"* bench took {time.monotonic() - begun:.0f} s")
