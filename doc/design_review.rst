@@ -266,7 +266,7 @@ Cf against the specification's wording.
 The signed-off channel was read once more against the specification, on
 a second machine of the same kind and in its sign-off logs. The findings
 below are numbered S1 to S9, and those met while drawing the rest of the
-channel D7 to D10. The figures are from the clean-clone run of commit
+channel D7 to D12. The figures are from the clean-clone run of commit
 bf7f08c unless a row names another run.
 
 .. list-table::
@@ -329,7 +329,7 @@ bf7f08c unless a row names another run.
      - low
      - Reported at each corner in the README and datasheet, and held on
        the whole extracted channel by the channel configuration's row.
-     - frames; channel_dark on the extracted channel.
+     - frames; channel_frames on the extracted channel.
    * - S6
      - The first chip after a reset was invalid, because C_R and C_S do
        not track while the sequencer idles.
@@ -365,11 +365,12 @@ bf7f08c unless a row names another run.
      - DRC of the channel configuration.
    * - D8
      - The held n lines leave the channel on the side of the bias and
-       are 80 um longer than the p lines: 18 fF against 10 fF of
-       wiring on each held node, under 1% of its capacitance.
+       are 80 um longer than the p lines: 21 fF against 11 fF of
+       wiring to ground on each held node (wire loads of the layout of
+       b8efa5f).
      - low
-     - Accepted; the channel's dark offset row sees any effect.
-     - channel_dark at every corner.
+     - Accepted; the channel's rows see any effect.
+     - channel_frames at every corner.
    * - D9
      - Without the settle frame the dark frame is the first after the
        run starts, and the decode error at tt rose from 0.016% to
@@ -382,10 +383,11 @@ bf7f08c unless a row names another run.
      - The benches of the models configuration simulate each block from
        its own extraction, so the wiring between the blocks is missing.
      - medium
-     - Wire loads on every net between the blocks from the extraction
-       of the drawn channel less the blocks' own (``make wiring``,
+     - Wire loads on every net between the blocks, and couplings
+       between the nets that the benches drive, from the extraction of
+       the drawn channel less the blocks' own (``make wiring``,
        generated includes); the whole extracted channel has its own
-       row.
+       rows.
      - frames, startup, model, and the CTIA fixture's benches.
    * - D11
      - The plan brings the bus pair into the core on its axis, but the
@@ -394,6 +396,14 @@ bf7f08c unless a row names another run.
      - low
      - The pair leaves the array at its two ends and rises on both
        sides of the core, mirror-symmetric between vss shields, with
-       46.0 fF of wiring on each line; entering on the axis would mean
+       about 45 fF of wiring on each line; entering on the axis would mean
        redrawing the signed-off CDS.
-     - channel_dark at every corner; the wire loads of make wiring.
+     - channel_frames at every corner; the wire loads of make wiring.
+   * - D12
+     - Held reset and signal lines ran 2 um apart (8.3 fF), so a frame
+       after another decoded 1.09% off at tt (channel_frames, commit
+       6a7c9dd).
+     - high
+     - A vss shield between them (failure note Chip-to-chip memory from
+       the held-line wiring).
+     - channel_frames, every corner.
