@@ -32,6 +32,8 @@ LIT = {"lit10": (0, 5, 6, 7, 9, 10, 11, 13, 14, 15), "lit6": (1, 2, 3, 4, 8, 12)
 UNEVEN = [1e-9 * value for value in (0.6, 49.0, 48.8, 48.6, 48.4, 0.8, 1.0, 1.2,
                                      0.4, 49.6, 49.4, 49.2, 49.8, 50.0, 0.0, 0.2)]
 CHANNEL_PLAN = ("dark", "full", "lit10", "uneven", "lit6", "hot2")
+CHANNEL_JUDGED = ("uneven",)
+CHANNEL_HOT = (2,)
 
 GATES = ("rst_t", "rst_b", "shr_t", "shr_b", "shs_t", "shs_b")
 HELD = ("vr_p", "vr_n", "vs_p", "vs_n")
@@ -107,20 +109,22 @@ def dark_offset_pct(dark, gain):
     return 100 * np.abs(dark).max() / gain / FULL_SCALE
 
 
-def figures(decoded):
-    """decoded maps frame name to its sixteen decoded values (V)."""
-    dark, gain = normalisation(decoded)
+def figures(decoded, plan=FRAMES, judged=JUDGED, hot=HOT_CELLS):
+    """decoded maps frame name to its sixteen decoded values (V). The first
+    judged frame is the one shown cell by cell."""
+    dark, gain = normalisation(decoded, plan)
 
     def estimate(frame):
         return (np.asarray(decoded[frame]) - dark) / gain
 
-    errors = {frame: np.abs(estimate(frame) - currents(frame)) / FULL_SCALE for frame in JUDGED}
-    crosstalk = [np.delete(np.abs(estimate(f"hot{cell}")), cell).max() / FULL_SCALE for cell in HOT_CELLS]
+    errors = {frame: np.abs(estimate(frame) - currents(frame)) / FULL_SCALE for frame in judged}
+    crosstalk = [np.delete(np.abs(estimate(f"hot{cell}")), cell).max() / FULL_SCALE for cell in hot]
     return {
-        "estimate": estimate("unequal"),
+        "estimate": estimate(judged[0]),
+        "dark": dark / gain,
         "decode_error_pct": 100 * max(value.max() for value in errors.values()),
-        **{f"error_{frame}_pct": 100 * errors[frame].max() for frame in JUDGED},
-        "worst_cell": int(errors["unequal"].argmax()),
+        **{f"error_{frame}_pct": 100 * errors[frame].max() for frame in judged},
+        "worst_cell": int(errors[judged[0]].argmax()),
         "crosstalk_pct": 100 * max(crosstalk),
         "dark_offset_pct": dark_offset_pct(dark, gain),
         "gain": gain,
@@ -205,41 +209,20 @@ def phase_gap(record):
     return min(gaps) * 1e9
 
 
-def channel_figures(decoded):
-    """Figures of the drawn channel's bench: frame uneven after lit10 and
-    hot2 after lit6, with the dark offset before subtraction."""
-    dark, gain = normalisation(decoded, CHANNEL_PLAN)
-
-    def estimate(frame):
-        return (np.asarray(decoded[frame]) - dark) / gain
-
-    error = np.abs(estimate("uneven") - currents("uneven")) / FULL_SCALE
-    crosstalk = np.delete(np.abs(estimate("hot2")), 2) / FULL_SCALE
-    return {
-        "estimate": estimate("uneven"),
-        "dark": dark / gain,
-        "decode_error_pct": 100 * error.max(),
-        "worst_cell": int(error.argmax()),
-        "crosstalk_pct": 100 * crosstalk.max(),
-        "dark_offset_pct": dark_offset_pct(dark, gain),
-        "gain": gain,
-    }
-
-
 def channel_main(arguments):
     """The drawn channel's bench: dark and full frames, then two judged
     frames, each after a different frame."""
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     needed = ["v(vdd)", "v(frame_start)", *(f"v({name})" for name in HELD), "v(xdut.rst_t)"]
     record = waves.read(os.path.join(folder, "frames.dat"), needed)
-    results = channel_figures(frame_values(record, CHANNEL_PLAN))
-    estimate, dark = results.pop("estimate"), results.pop("dark")
-    print(f"* gain {results.pop('gain') * 1e-6:.4f} mV per nA, worst cell of uneven {results.pop('worst_cell')}")
+    results = figures(frame_values(record, CHANNEL_PLAN), CHANNEL_PLAN, CHANNEL_JUDGED, CHANNEL_HOT)
+    estimate, dark = results["estimate"], results["dark"]
+    print(f"* gain {results['gain'] * 1e-6:.4f} mV per nA, worst cell of uneven {results['worst_cell']}")
     for cell in range(codes.CELLS):
         print(f"* cell {cell:2d}  dark {dark[cell] * 1e9:7.4f} nA  uneven true {UNEVEN[cell] * 1e9:5.2f} nA"
               f"  decoded {estimate[cell] * 1e9:7.3f} nA")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for name in ("decode_error_pct", "crosstalk_pct", "dark_offset_pct"):
+        print(f"{name} = {results[name]:.6g}")
 
 
 def main(arguments):
@@ -253,6 +236,7 @@ def main(arguments):
     results["phase_gap_ns"] = phase_gap(record)
 
     estimate = results.pop("estimate")
+    results.pop("dark")
     print(f"* gain {results.pop('gain') * 1e-6:.4f} mV per nA, worst cell {results.pop('worst_cell')}")
     for cell in range(codes.CELLS):
         print(f"* cell {cell:2d}  true {UNEQUAL[cell] * 1e9:6.2f} nA  decoded {estimate[cell] * 1e9:7.3f} nA")

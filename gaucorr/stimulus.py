@@ -22,7 +22,6 @@ PLANS = {
     "frames_stimulus.inc":  (frames.FRAMES, "detector currents of the frame plan"),
     "channel_stimulus.inc": (frames.CHANNEL_PLAN, "detector currents of the channel plan"),
 }
-OUTPUT = BENCHES / "frames_stimulus.inc"
 
 
 def change_times(plan=frames.FRAMES):

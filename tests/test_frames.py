@@ -166,9 +166,10 @@ def test_record_out_of_step_with_stimulus_is_refused():
         frames.frame_values(record_from(chip_values(), late=2 * frames.CHIP_TICKS * frames.TICK))
 
 
-def test_stimulus_changes_currents_inside_reset():
+@pytest.mark.parametrize("name", ["frames_stimulus.inc", "channel_stimulus.inc"])
+def test_stimulus_changes_currents_inside_reset(name):
     from gaucorr import stimulus
-    for moment in stimulus.change_times():
+    for moment in stimulus.change_times(stimulus.PLANS[name][0]):
         tick = round((moment - frames.FIRST_CHIP) / frames.TICK) % frames.CHIP_TICKS
         assert 17 < tick < 32 and tick + stimulus.RAMP / frames.TICK < 32
 
@@ -224,9 +225,10 @@ def test_missing_column_fails():
         waves.read(CASES / "missing_column.dat", ["v(vs_p)", "v(vs_n)"])
 
 
-def test_committed_stimulus_is_current():
+@pytest.mark.parametrize("name", ["frames_stimulus.inc", "channel_stimulus.inc"])
+def test_committed_stimulus_is_current(name):
     from gaucorr import stimulus
-    assert stimulus.OUTPUT.read_text() == stimulus.text()
+    assert (stimulus.BENCHES / name).read_text() == stimulus.text(name)
 
 
 # ----------------------------------------------------------------------
@@ -307,10 +309,3 @@ def test_channel_bench_without_its_last_frame_fails(tmp_path):
     with pytest.raises(frames.FrameError, match="needs"):
         frames.main(["channel", str(tmp_path)])
 
-
-def test_committed_channel_stimulus_is_current():
-    from gaucorr import stimulus
-    assert (stimulus.BENCHES / "channel_stimulus.inc").read_text() == stimulus.text("channel_stimulus.inc")
-    for moment in stimulus.change_times(frames.CHANNEL_PLAN):
-        tick = round((moment - frames.FIRST_CHIP) / frames.TICK) % frames.CHIP_TICKS
-        assert 17 < tick < 32
