@@ -1038,7 +1038,8 @@ drivers, with its own tap cell, stands between that column's two code
 lines above the array. The bus pair leaves the array at its two ends
 and rises beside the core on met4 between two vss shields, the same way
 on both sides, to the summing ports at the core's sides. Outside the
-blocks the extraction gives bus_p 45.5 fF and bus_n 45.3 fF of wiring to
+blocks the extraction of the layout of commit b8efa5f, unchanged since
+(the wire loads of ``make wiring``), gives bus_p 45.5 fF and bus_n 45.3 fF of wiring to
 ground, 0.45 and 0.44 fF to their own side's output and 0.10 fF to each
 held line of that side, and bus_n a further 0.21 fF to vbn. Every line
 that crosses one riser crosses the other too: the code and
@@ -1057,7 +1058,7 @@ two risers. The shield is tied to the core's vss rail, the bus shields
 and the bias's vss riser. When C_S re-acquires at tick 8 the signal line
 steps to the output, and whatever of that step a held reset line picks
 up stays in the next chip's CDS value. The channel's own extraction
-couples vr_p to vs_p by 1.44 fF and vr_n to vs_n by 1.43 fF, of which
+of the same layout couples vr_p to vs_p by 1.44 fF and vr_n to vs_n by 1.43 fF, of which
 the core holds 1.42 and 1.41 fF, and each reset line to the other
 side's signal line by 1.34 fF, inside the core. The two kinds nearly
 cancel in the differential value, and the memory that the model bench

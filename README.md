@@ -138,7 +138,8 @@ attempts left it at best over 0.5 V (datasheet, Section 12).
 
 In that run the frames bench took 10.4 to 10.7 minutes a corner, the
 startup bench 2.3 to 2.5, the model bench 3.7 to 3.8 and the channel's
-frames bench 8.0 to 9.1 (6.6 to 6.8 at tt alone). Each bench's limit is
+frames bench 8.0 to 9.1 (6.6 to 6.8 at tt alone, signoff sim on
+commits 6a7c9dd and b8efa5f). Each bench's limit is
 over twice its CI time and holds it on a machine a third slower.
 
 The datasheet (`doc/datasheet.rst`) gives the design, the block
