@@ -1035,36 +1035,36 @@ sky130_fd_sc_hd inverters placed as cells. The core keeps its own
 coordinates. The array lies under it, turned so that its detector pins
 form the channel's bottom edge, and each column's pair of inv_1 code
 drivers, with its own tap cell, stands between that column's two code
-lines above the array. The bus pair leaves the array at its two ends
-and rises beside the core on met4 between two vss shields, the same way
-on both sides, to the summing ports at the core's sides. Outside the
-blocks the extraction of the layout of commit b8efa5f, unchanged since
-(the wire loads of ``make wiring``), gives bus_p 45.5 fF and bus_n 45.3 fF of wiring to
-ground, 0.45 and 0.44 fF to their own side's output and 0.10 fF to each
-held line of that side, and bus_n a further 0.21 fF to vbn. Every line
-that crosses one riser crosses the other too: the code and
+lines above the array. The bus pair leaves the array at its two ends and
+rises beside the core on met4 between two vss shields, the same way on
+both sides, to the summing ports at the core's sides. Outside the blocks
+the extraction of the layout of commit b8efa5f, unchanged since (the
+wire loads of ``make wiring``), gives bus_p 45.5 fF and bus_n 45.3 fF of
+wiring to ground, 0.45 and 0.44 fF to their own side's output and 0.10
+fF to each held line of that side, and bus_n a further 0.21 fF to vbn.
+Every line that crosses one riser crosses the other too: the code and
 phase inputs run on met2 from the left edge across the whole width, and
 the held levels of each side leave on their own side. The phase drivers
-(inv_2 for the reset, inv_8 for the two sample phases, each a
-complement then a true gate) sit under the core's phase pins and feed
-them on met3. The bias stands right of the core with its three lines on
-met3 lanes to the core's bias pins, and its supplies reach the channel's
-supply straps on met4.
+(inv_2 for the reset, inv_8 for the two sample phases, each a complement
+then a true gate) sit under the core's phase pins and feed them on met3.
+The bias stands right of the core with its three lines on met3 lanes to
+the core's bias pins, and its supplies reach the channel's supply straps
+on met4.
 
-The held levels leave the core on met4 and run to the edges on met3,
-the reset line 3 um below the core and the signal line 6 um below it,
-with a 1 um vss shield between them and a met4 vss shield between their
-two risers. The shield is tied to the core's vss rail, the bus shields
-and the bias's vss riser. When C_S re-acquires at tick 8 the signal line
+The held levels leave the core on met4 and run to the edges on met3, the
+reset line 3 um below the core and the signal line 6 um below it, with a
+1 um vss shield between them and a met4 vss shield between their two
+risers. The shield is tied to the core's vss rail, the bus shields and
+the bias's vss riser. When C_S re-acquires at tick 8 the signal line
 steps to the output, and whatever of that step a held reset line picks
-up stays in the next chip's CDS value. The channel's own extraction
-of the same layout couples vr_p to vs_p by 1.44 fF and vr_n to vs_n by 1.43 fF, of which
-the core holds 1.42 and 1.41 fF, and each reset line to the other
-side's signal line by 1.34 fF, inside the core. The two kinds nearly
-cancel in the differential value, and the memory that the model bench
-fits with this wiring is 371 ppm of the previous chip's value at tt
-(Section 8). The held n lines leave on the bias's side and carry 21 fF
-of wiring to ground against 11 fF on the p lines.
+up stays in the next chip's CDS value. The channel's own extraction of
+the same layout couples vr_p to vs_p by 1.44 fF and vr_n to vs_n by 1.43
+fF, of which the core holds 1.42 and 1.41 fF, and each reset line to the
+other side's signal line by 1.34 fF, inside the core. The two kinds
+nearly cancel in the differential value, and the memory that the model
+bench fits with this wiring is 371 ppm of the previous chip's value at
+tt (Section 8). The held n lines leave on the bias's side and carry 21
+fF of wiring to ground against 11 fF on the p lines.
 
 The script also writes a LEF view, build/layout/gaucorr_channel.lef,
 with every port on its own metal and the whole area obstructed on every
