@@ -649,21 +649,20 @@ drives twelve chips of chosen bus charge (0, 1, 10, -10, 5, -5, 2.5 and
 the parameters; the first chip only gives the second its past. That run
 carries the fixture's wiring, in which the coupling between each held
 reset line and signal line of the channel's extraction is kept between
-the two nodes (Section 10), so the memory m is fitted with the
-channel's held-line wiring. .noise of
-the integrating phase with the CDS weight, plus the sampled kT/C of C_R
-and C_S at the corner's temperature, gives sigma. One transistor run of
-the channel with the sequencer, after the run's lead-in chip, drives
-frame lit10 (cells 0, 5, 6, 7, 9, 10, 11, 13, 14 and 15 at full scale)
-and then frame uneven (sixteen currents near 0 or 50 nA, Section 10),
-so the last chip of lit10 reaches the judged frame through the memory.
-The model runs the same two frames, and a record of 4000 noisy frames of
-the sixteen unequal currents of the frames bench, in Icarus. snr_db is
-the worst cell's full scale over the rms of its decoded value across
-the record; agreement_pct is the
-largest difference of the decoded cells of frame uneven, model against
-transistors, in % of full scale. The SNR is taken at each corner's own temperature;
-fast_hot is at 85 C, the temperature of the noise budget.
+the two nodes (Section 10), so the memory m is fitted with the channel's
+held-line wiring. .noise of the integrating phase with the CDS weight,
+plus the sampled kT/C of C_R and C_S at the corner's temperature, gives
+sigma. One transistor run of the channel with the sequencer, after the
+run's lead-in chip, drives frame lit10 (cells 0, 5, 6, 7, 9, 10, 11, 13,
+14 and 15 at full scale) and then frame uneven (sixteen currents near 0
+or 50 nA, Section 10), so the last chip of lit10 reaches the judged
+frame through the memory. The model runs the same two frames, and a
+record of 4000 noisy frames of the sixteen unequal currents of the
+frames bench, in Icarus. snr_db is the worst cell's full scale over the
+rms of its decoded value across the record; agreement_pct is the largest
+difference of the decoded cells of frame uneven, model against
+transistors, in % of full scale. The SNR is taken at each corner's own
+temperature; fast_hot is at 85 C, the temperature of the noise budget.
 
 The parameters that the model bench fitted at each corner in the
 sign-off run of commit d9bfd9f (clean-clone CI run, Section 6) are below,
