@@ -1296,8 +1296,8 @@ stands in signoff/pending with its reason.
        40-minute limit on a machine a third slower (failure note Frames
        bench over its time budget). Accepted.
    * - supply_rejection_band_stretch
-     - 47.8, 47.9 and 49.1 dB at tt, slow_cold and fast_hot against the
-       50 dB aim; the worst seeds are set by mismatch of the amplifier's
+     - 47.8, 47.8 and 49.1 dB at tt, slow_cold and fast_hot against the
+       50 dB aim (clean-clone CI run of commit d9bfd9f); the worst seeds are set by mismatch of the amplifier's
        halves near 3.5 to 5 MHz, where the output common mode peaks
        (failure note Supply rejection band at slow_cold). Not mended.
    * - four rows with the on-chip correlator
